@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile: build, typical wake, tests and long records
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl wake test pytest signoff pending clean
+
+# typical wake
+all: wake
+
+rtl: build/rtl/bawosc_seq.vvp
+
+build/rtl/bawosc_seq.vvp: rtl/bawosc_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+wake: rtl
+	$(SIGNOFF) sim signoff/bawosc.toml wake --corner typ
+
+# tests that CI runs
+test: rtl pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Sequencer testbench and reset test
+# ----------------------------------------------------------------------------
+
+build/rtl/seq_tb.vvp: rtl/bawosc_seq.sv verif/bawosc_seq_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/seq_reset.vvp: rtl/bawosc_seq.sv verif/bawosc_seq_reset.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+.PHONY: logic-bench logic-reset
+logic-bench: build/rtl/seq_tb.vvp
+	vvp -n $<
+
+logic-reset: build/rtl/seq_reset.vvp
+	vvp -n $<

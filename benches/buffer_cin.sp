@@ -1,0 +1,46 @@
+* buffer_cin: differential buffer capacitance on XP and XN across supply
+
+.include $ROOT/cells/bawosc_buf.spice
+
+* ---------------------------------------------------------------------------
+* One buffer at each end of the supply range
+* ---------------------------------------------------------------------------
+
+* Each buffer has its own supply and pad common mode, 0.55 V below it as the
+* core sets it, and a differential AC drive of 1 V across the pads.
+Vlow    vlow   0      1.08
+Venl    enl    0      1.08
+Vcml    cml    0      0.53
+Vpl     cml    xpl    dc 0 ac 0.5
+Vnl     xnl    cml    dc 0 ac 0.5
+Xlow    xpl xnl enl clkl clkbl vlow 0 bawosc_buf
+Cll     clkl   0      20f
+Cbl     clkbl  0      20f
+
+Vhigh   vhigh  0      1.32
+Venh    enh    0      1.32
+Vcmh    cmh    0      0.77
+Vph     cmh    xph    dc 0 ac 0.5
+Vnh     xnh    cmh    dc 0 ac 0.5
+Xhigh   xph xnh enh clkh clkbh vhigh 0 bawosc_buf
+Clh     clkh   0      20f
+Cbh     clkbh  0      20f
+
+* ---------------------------------------------------------------------------
+* Capacitance at 2.53 GHz
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save i(vpl) i(vph)
+ac lin 1 2.53g 2.53g
+let clow  = 1e15*imag(i(vpl))/(2*pi*2.53e9)
+let chigh = 1e15*imag(i(vph))/(2*pi*2.53e9)
+let low   = abs(clow)
+let high  = abs(chigh)
+let change = abs(high - low)
+echo "cin_low_ff = $&low"
+echo "cin_high_ff = $&high"
+echo "cin_change_ff = $&change"
+.endc
+.end

@@ -1,0 +1,74 @@
+* duty: buffer duty cycle with core and bias from a large start
+
+.include $ROOT/cells/bawosc_top.spice
+.include $ROOT/benches/bvd.spice
+.include $ROOT/benches/iref.spice
+.include $ROOT/benches/harness.spice
+
+* ---------------------------------------------------------------------------
+* Supply, controls and oscillator
+* ---------------------------------------------------------------------------
+
+* A 10 V seed on the motional capacitor starts the resonator near full swing.
+Vsup    vsup   0      {vdd}
+Rsup    vsup   vdd    0.5
+Venable en0    0      pwl(0 0 2n 0 2.1n {vdd})
+Ren     en0    en     1k
+Vboost  boost0 0      0
+Rboost  boost0 boost  1k
+Vdeten  deten0 0      0
+Rdeten  deten0 det_en 1k
+Cdet    det    0      2f
+Vhalf   half   0      {vdd/2}
+
+Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed=10 tseed=2n
+
+.option method=trap
+.tran 1p 300n 0 4p
+
+* ---------------------------------------------------------------------------
+* Duty cycle over the last 20 ns
+* ---------------------------------------------------------------------------
+
+* The high time is taken from the first rising and first falling crossing
+* after the window opens, wrapped by one period where the fall comes first,
+* and averaged with the same pair 40 periods later.
+.control
+set num_threads=1
+save v(clk) v(clkb) v(half)
+run
+
+meas tran pr1 when v(clk)=v(half) rise=1 td=280n
+meas tran pr2 when v(clk)=v(half) rise=41 td=280n
+meas tran pf1 when v(clk)=v(half) fall=1 td=280n
+meas tran pf2 when v(clk)=v(half) fall=41 td=280n
+meas tran nr1 when v(clkb)=v(half) rise=1 td=280n
+meas tran nr2 when v(clkb)=v(half) rise=41 td=280n
+meas tran nf1 when v(clkb)=v(half) fall=1 td=280n
+meas tran nf2 when v(clkb)=v(half) fall=41 td=280n
+
+let found = length(pr1) + length(pr2) + length(pf1) + length(pf2)
+let found = found + length(nr1) + length(nr2) + length(nf1) + length(nf2)
+if found = 8
+  let period = (pr2 - pr1)/40
+  let high   = (pf1 + pf2 - pr1 - pr2)/2
+  if high < 0
+    let high = high + period
+  end
+  let dclk  = 100*high/period
+  let period = (nr2 - nr1)/40
+  let high   = (nf1 + nf2 - nr1 - nr2)/2
+  if high < 0
+    let high = high + period
+  end
+  let dclkb = 100*high/period
+  echo "duty_clk_pct = $&dclk"
+  echo "duty_clkb_pct = $&dclkb"
+  let worst = dclk
+  if abs(dclkb - 50) > abs(dclk - 50)
+    let worst = dclkb
+  end
+  echo "duty_pct = $&worst"
+end
+.endc
+.end

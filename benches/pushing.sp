@@ -1,0 +1,45 @@
+* pushing: oscillation frequency at three supplies
+
+.include $ROOT/cells/bawosc_top.spice
+.include $ROOT/benches/bvd.spice
+.include $ROOT/benches/iref.spice
+.include $ROOT/benches/harness.spice
+
+.param vrun=1.2
+
+Vsup    vsup  0     {vrun}
+Rsup    vsup  vdd   0.5
+Venable en0   0     pwl(0 0 2n 0 2.1n {vrun})
+Ren     en0   en    1k
+Vboost  boost0 0    0
+Rboost  boost0 boost 1k
+Vdeten  deten0 0    0
+Rdeten  deten0 det_en 1k
+Cdet    det   0     2f
+
+Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=10 tseed=2n
+
+.option method=trap
+.tran 1p 500n 0 4p
+
+* The reference source follows vdd, so vdd moves with the run supply too.
+.control
+set num_threads=1
+save v(xp) v(xn)
+alterparam vrun=1.08
+alterparam vdd=1.08
+reset
+run
+wrdata pushing_1080.txt v(xp)-v(xn)
+alterparam vrun=1.2
+alterparam vdd=1.2
+reset
+run
+wrdata pushing_1200.txt v(xp)-v(xn)
+alterparam vrun=1.32
+alterparam vdd=1.32
+reset
+run
+wrdata pushing_1320.txt v(xp)-v(xn)
+.endc
+.end

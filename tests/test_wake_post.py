@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# test_wake_post.py: wake figures from synthetic records
+# ----------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import bawosc_measure as measure  # noqa: E402
+import wake_post  # noqa: E402
+
+F0 = 2.53e9
+VDD = 1.2
+
+
+def record(path, release=0.8e-6, timeout=False, final=0.5, tau=100e-9, enable=20e-9, freq=F0):
+    time = np.arange(0.0, 2.52e-6, 4e-12)
+    since = np.clip(time - enable, 0, None)
+    amplitude = final * (1 - np.exp(-since / tau))
+    diff = amplitude * np.sin(2 * math.pi * freq * time)
+    clock = np.where(np.sin(2 * math.pi * freq * time) > 0, VDD, 0.0)
+    en = np.where(time > enable, VDD, 0.0)
+    boost = en.copy()
+    if release is not None:
+        boost[time > enable + release] = 0.0
+    flag = np.where(time > 2.99e-6 if not timeout else time > 2.0e-6, VDD, 0.0)
+    columns = [diff, clock, boost, flag, en]
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, table, fmt="%.9e")
+    return path
+
+
+def test_known_wake(tmp_path):
+    figures, problems = wake_post.wake_figures(record(tmp_path / "w.txt"), VDD)
+    assert not problems
+    assert figures["amplitude_mv"] == pytest.approx(500, rel=0.005)
+    assert figures["frequency_ghz"] == pytest.approx(2.53, rel=1e-5)
+    # the release at 0.8 us comes after the band entry at 0.22 us
+    assert figures["startup_us"] == pytest.approx(0.8, rel=0.01)
+    assert figures["release_us"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_early_release_takes_band_entry(tmp_path):
+    figures, _ = wake_post.wake_figures(record(tmp_path / "w.txt", release=0.1e-6, tau=300e-9), VDD)
+    assert figures["startup_us"] == pytest.approx(2.217 * 0.3, rel=0.02)
+
+
+def test_timeout_gives_no_startup(tmp_path):
+    figures, problems = wake_post.wake_figures(record(tmp_path / "w.txt", timeout=True), VDD)
+    assert "startup_us" not in figures
+    assert figures["timed_out"] == 1
+    assert problems
+
+
+def test_no_release_gives_no_startup(tmp_path):
+    figures, problems = wake_post.wake_figures(record(tmp_path / "w.txt", release=None), VDD)
+    assert "startup_us" not in figures and problems
+
+
+def test_missing_record_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/wake_post.py"),
+                             "--data", str(tmp_path / "none.txt"), "--vdd", "1.2"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1 0 2 0 3\n")
+    with pytest.raises(measure.MeasureError):
+        wake_post.wake_figures(path, VDD)
