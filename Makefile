@@ -57,3 +57,31 @@ logic-bench: build/rtl/seq_tb.vvp
 
 logic-reset: build/rtl/seq_reset.vvp
 	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Long records, kept under doc/runs
+# ----------------------------------------------------------------------------
+
+RECORD := $(PYTHON) scripts/record.py
+
+.PHONY: records record-lm record-r1 record-r4 record-r5 record-r8 record-r6
+record-lm: rtl
+	$(RECORD) lm_select
+
+record-r1: rtl
+	$(RECORD) r1_wakes
+
+record-r4: rtl
+	$(RECORD) r4_dead_detector
+
+record-r5: rtl
+	$(RECORD) r5_half_step
+
+record-r8: rtl
+	$(RECORD) r8_seeds
+
+records: rtl
+	$(RECORD) r1_wakes r4_dead_detector r5_half_step r8_seeds
+
+record-r6: rtl
+	$(PYTHON) scripts/cpu_time.py

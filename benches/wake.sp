@@ -15,6 +15,7 @@ Venable en0   0     pwl(0 0 {ten} 0 {ten+100p} {vdd})
 Ren     en0   en    1k
 Vclock  clk0  0     pulse(0 {vdd} 7n 100p 100p 15.525n 31.25n)
 Rclock  clk0  clk   100
+Vhalf   half  0     {vdd/2}
 
 * circuit
 Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=0.3m tseed={ten}
@@ -23,10 +24,33 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 .option method=trap
 .tran 1p 2.52u 0 4p
 
+* Detector sinks are read while DET_EN is high with the core boosted, from
+* 20 ns after DET_EN rises, when the follower gates have settled.
 .control
 set num_threads=1
-save v(xp) v(xn) v(clkp) v(boost) v(timeout) v(en)
+save v(xp) v(xn) v(clkp) v(boost) v(timeout) v(en) v(det_en) v(half)
+save v(xosc.xdut.xdet.nh1) v(xosc.xdut.xdet.nr1) v(xosc.xdut.xdet.nref1)
 run
 wrdata wake.txt v(xp)-v(xn) v(clkp) v(boost) v(timeout) v(en)
+
+meas tran armed    when v(det_en)=v(half) rise=1
+meas tran disarmed when v(det_en)=v(half) fall=1
+if length(armed) + length(disarmed) = 2
+  let from = armed + 20n
+  if disarmed > from
+    meas tran main      min v(xosc.xdut.xdet.nh1)   from=$&from to=$&disarmed
+    meas tran replica   min v(xosc.xdut.xdet.nr1)   from=$&from to=$&disarmed
+    meas tran reference min v(xosc.xdut.xdet.nref1) from=$&from to=$&disarmed
+    let lowest = main
+    if replica < lowest
+      let lowest = replica
+    end
+    if reference < lowest
+      let lowest = reference
+    end
+    let det_vds_mv = 1000*lowest
+    echo "det_vds_mv = $&det_vds_mv"
+  end
+end
 .endc
 .end

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = sorted(ROOT.glob("cells/*.spice")) + sorted(ROOT.glob("benches/*.sp*"))
-DECKS = sorted(ROOT.glob("benches/*.sp"))
+NETLISTS = sorted(ROOT.glob("cells/*.spice")) + sorted(ROOT.glob("benches/**/*.sp*"))
+DECKS = sorted(ROOT.glob("benches/**/*.sp"))
 
 
 def logical_lines(path):
@@ -70,6 +70,9 @@ def test_no_multiplier_on_own_subcircuits(path):
 # standby keeps the resonator only as a load and never lets it ring
 NOT_RINGING = {"standby"}
 
+# records that run at half the step on purpose
+HALF_STEP = {"lm_select", "wake_half_step"}
+
 
 def resonator_decks():
     return [path for path in DECKS if path.stem not in NOT_RINGING
@@ -78,7 +81,7 @@ def resonator_decks():
 
 def test_resonator_decks_found():
     names = {path.stem for path in resonator_decks()}
-    assert {"wake", "supply", "pushing", "duty"} <= names
+    assert {"wake", "supply", "pushing", "duty", "wake_half_step"} <= names
 
 
 @pytest.mark.parametrize("path", resonator_decks(), ids=lambda path: path.name)
@@ -88,7 +91,8 @@ def test_resonator_method_and_step(path):
     for line in logical_lines(path):
         fields = line.split()
         if fields[0].lower() == ".tran":
-            assert len(fields) >= 5 and fields[4].lower() in ("4p", "4e-12"), f"{path.name}: {line}"
+            step = ("2p", "2e-12") if path.stem in HALF_STEP else ("4p", "4e-12")
+            assert len(fields) >= 5 and fields[4].lower() in step, f"{path.name}: {line}"
 
 
 @pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)

@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# record.py: long runs kept as text records under doc/runs
+# ----------------------------------------------------------------------------
+
+import argparse
+import datetime
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/records/records.toml"
+TARGET_GHZ = 2.53
+CORNERS = ("typ", "slow", "fast")
+
+
+class RecordError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Figures from signoff sim
+# ----------------------------------------------------------------------------
+
+FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def parse_figures(text, bench):
+    """Figures by corner from the 'BENCH CORNER: name=value, ...' lines."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(1) != bench:
+            continue
+        values = {}
+        for item in match.group(3).split(", "):
+            name, sep, value = item.partition("=")
+            if not sep:
+                raise RecordError(f"unreadable figure '{item}' in: {line}")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError as error:
+                raise RecordError(f"unreadable value '{value}' in: {line}") from error
+        figures[match.group(2)] = values
+    return figures
+
+
+def start_bench(bench, corners):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(len(corners))]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return command, process
+
+
+# ----------------------------------------------------------------------------
+# Judgements
+# ----------------------------------------------------------------------------
+
+def relative(a, b):
+    return abs(a - b) / abs(b)
+
+
+def need(figures, bench, corner, name):
+    try:
+        return figures[bench][corner][name]
+    except KeyError:
+        raise RecordError(f"{bench} at {corner} printed no {name}") from None
+
+
+def judge_lm(figures):
+    text = (ROOT / "benches" / "bvd.spice").read_text()
+    match = re.search(r"\blm=([0-9.]+)n\b", text)
+    if not match:
+        raise RecordError("no lm=...n default in benches/bvd.spice")
+    lm_now = float(match.group(1))
+    freq = need(figures, "lm_select", "typ", "frequency_mhz") / 1e3
+    chosen = lm_now * (freq / TARGET_GHZ) ** 2
+    return [
+        f"Lm in the resonator  {lm_now:.2f} nH",
+        f"frequency at 2 ps    {freq:.6f} GHz ({(freq / TARGET_GHZ - 1) * 1e6:+.0f} ppm)",
+        f"Lm for {TARGET_GHZ} GHz     {chosen:.2f} nH (frequency scales as Lm^-1/2)",
+    ], []
+
+
+def judge_r1(figures):
+    lines, misses = [], []
+    vdd = 1.2
+    det = need(figures, "wake_noseed", "typ", "det_max_v")
+    lines.append(f"no seed: highest DET {det:.3f} V, largest XP-XN {need(figures, 'wake_noseed', 'typ', 'swing_max_mv'):.3g} mV")
+    timeout = figures["wake_noseed"]["typ"].get("timeout_us")
+    release = figures["wake_noseed"]["typ"].get("release_us")
+    lines.append(f"no seed: boost release {release if release is not None else 'none'} us, "
+                 f"TIMEOUT at {timeout if timeout is not None else 'none'} us")
+    if det > vdd / 2:
+        misses.append("DET rose in the wake with no seed")
+    if timeout is None:
+        misses.append("the wake with no seed did not end in TIMEOUT")
+    first = figures["wake_twice"]["typ"].get("first_release_us")
+    second = figures["wake_twice"]["typ"].get("second_release_us")
+    lines.append(f"two wakes: releases at {first} us and {second} us after their enable edges, "
+                 f"highest TIMEOUT {need(figures, 'wake_twice', 'typ', 'timeout_max_v'):.3f} V")
+    if first is None or second is None:
+        misses.append("a wake of the pair did not trip")
+    if need(figures, "wake_twice", "typ", "timeout_max_v") > vdd / 2:
+        misses.append("a wake of the pair timed out")
+    return lines, misses
+
+
+def judge_r4(figures):
+    lines, misses = [], []
+    for corner in CORNERS:
+        row = figures["wake_dead_detector"].get(corner)
+        if row is None:
+            raise RecordError(f"wake_dead_detector printed nothing at {corner}")
+        start = row.get("startup_us")
+        lines.append(f"{corner}: amplitude {row.get('amplitude_mv', float('nan')):.1f} mV, "
+                     f"timed_out {row.get('timed_out')}, startup_us {'none' if start is None else start}")
+        if start is not None:
+            misses.append(f"a start-up figure was printed at {corner}")
+        if row.get("timed_out") != 1:
+            misses.append(f"no TIMEOUT at {corner}")
+    return lines, misses
+
+
+def compare_wakes(figures, other, limits):
+    lines, misses = [], []
+    for name, limit, scale, unit in limits:
+        base = need(figures, "wake", "typ", name)
+        value = need(figures, other, "typ", name)
+        change = relative(value, base) * scale
+        lines.append(f"{name:15s} wake {base:.6g}  {other} {value:.6g}  change {change:.3g} {unit} (limit {limit} {unit})")
+        if change >= limit:
+            misses.append(f"{name} moved by {change:.3g} {unit}")
+    return lines, misses
+
+
+def judge_r5(figures):
+    return compare_wakes(figures, "wake_half_step", [
+        ("startup_us", 2, 100, "%"),
+        ("amplitude_mv", 2, 100, "%"),
+        ("frequency_ghz", 50, 1e6, "ppm"),
+    ])
+
+
+def judge_r8(figures):
+    return compare_wakes(figures, "wake_seed_minus", [
+        ("startup_us", 3, 100, "%"),
+        ("amplitude_mv", 3, 100, "%"),
+    ])
+
+
+RECORDS = {
+    "lm_select": ("Lm from one typical run at a 2 ps step", {"lm_select": ["typ"]}, judge_lm),
+    "r1_wakes": ("symmetric wake with no seed, and two wakes 1 us apart", {"wake_noseed": ["typ"], "wake_twice": ["typ"]}, judge_r1),
+    "r4_dead_detector": ("wake whose detector threshold is never reached", {"wake_dead_detector": list(CORNERS)}, judge_r4),
+    "r5_half_step": ("typical wake at half the step", {"wake": ["typ"], "wake_half_step": ["typ"]}, judge_r5),
+    "r8_seeds": ("typical wakes from +0.3 mV and -0.3 mV seeds", {"wake": ["typ"], "wake_seed_minus": ["typ"]}, judge_r8),
+}
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def run_records(names):
+    benches = {}
+    for name in names:
+        for bench, corners in RECORDS[name][1].items():
+            benches.setdefault(bench, set()).update(corners)
+
+    started = time.time()
+    running = {bench: start_bench(bench, sorted(corners)) for bench, corners in benches.items()}
+    outputs, figures, commands = {}, {}, {}
+    for bench, (command, process) in running.items():
+        outputs[bench], _ = process.communicate()
+        commands[bench] = " ".join(command)
+        figures[bench] = parse_figures(outputs[bench], bench)
+        if process.returncode != 0:
+            figures[bench]["failed"] = {"exit": float(process.returncode)}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    wall_minutes = (time.time() - started) / 60
+
+    status = 0
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    for name in names:
+        title, needed, judge = RECORDS[name]
+        lines = [f"{name}: {title}", "",
+                 f"date      {datetime.date.today().isoformat()}",
+                 f"circuit   schematic at commit {commit}{' with uncommitted changes' if dirty else ''}",
+                 f"run time  {wall_minutes:.1f} min wall, {cpu_minutes:.1f} min CPU for all runs started together", ""]
+        lines += [f"command   {commands[bench]}" for bench in needed]
+        lines.append("")
+        failed = [bench for bench in needed if "failed" in figures[bench]]
+        try:
+            if failed:
+                raise RecordError(f"signoff sim failed for {', '.join(failed)}")
+            found, misses = judge(figures)
+            lines += found
+            lines += ["", "result    " + ("met" if not misses else "MISSED: " + "; ".join(misses))]
+            status |= bool(misses)
+        except RecordError as error:
+            lines += ["result    FAILED TO RUN: " + str(error)]
+            status = 1
+        lines += ["", "figures as printed:"]
+        for bench in needed:
+            lines += ["  " + line for line in outputs[bench].splitlines() if line.startswith(bench + " ")]
+        path = ROOT / "doc" / "runs" / f"{name}.txt"
+        path.write_text("\n".join(lines) + "\n")
+        print(path.read_text())
+    return status
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("records", nargs="+", choices=sorted(RECORDS))
+    args = parser.parse_args()
+    return run_records(args.records)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
