@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl wake test pytest signoff pending clean
@@ -29,7 +30,7 @@ pytest:
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config; \
+	    $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
 pending:

@@ -17,7 +17,10 @@ Cready  READY    0        5f
 Ctime   TIMEOUT  0        5f
 Cdet    DET      0        2f
 
-.model tologic   adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+* One threshold at VDD/2 and no band between. An input inside the band reads
+* as X, and Icarus takes both 0 to X and X to 1 as a rising edge, so every
+* clock edge would count twice.
+.model tologic   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model toanalog  dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bawosc_seq.vvp"] delay=10p
 .ends bench_seq

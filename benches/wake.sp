@@ -24,8 +24,10 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 .option method=trap
 .tran 1p 2.52u 0 4p
 
-* Detector sinks are read while DET_EN is high with the core boosted, from
-* 20 ns after DET_EN rises, when the follower gates have settled.
+* Detector sinks are read while DET_EN is high with the core boosted. The
+* window opens 100 ns after DET_EN rises, because the sinks start before the
+* follower gates and pull HOLD and the replica to about 20 mV for some 90 ns.
+* HOLD stays below the replica through that dip, so DET stays low.
 .control
 set num_threads=1
 save v(xp) v(xn) v(clkp) v(boost) v(timeout) v(en) v(det_en) v(half)
@@ -36,7 +38,7 @@ wrdata wake.txt v(xp)-v(xn) v(clkp) v(boost) v(timeout) v(en)
 meas tran armed    when v(det_en)=v(half) rise=1
 meas tran disarmed when v(det_en)=v(half) fall=1
 if length(armed) + length(disarmed) = 2
-  let from = armed + 20n
+  let from = armed + 100n
   if disarmed > from
     meas tran main      min v(xosc.xdut.xdet.nh1)   from=$&from to=$&disarmed
     meas tran replica   min v(xosc.xdut.xdet.nr1)   from=$&from to=$&disarmed

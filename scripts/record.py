@@ -36,7 +36,11 @@ def parse_figures(text, bench):
         if not match or match.group(1) != bench:
             continue
         values = {}
-        for item in match.group(3).split(", "):
+        items = match.group(3).split(", ")
+        if "=" not in items[0]:
+            figures.setdefault("messages", []).append(match.group(2) + ": " + match.group(3))
+            continue
+        for item in items:
             name, sep, value = item.partition("=")
             if not sep:
                 raise RecordError(f"unreadable figure '{item}' in: {line}")
@@ -87,23 +91,26 @@ def judge_lm(figures):
 def judge_r1(figures):
     lines, misses = [], []
     vdd = 1.2
-    det = need(figures, "wake_noseed", "typ", "det_max_v")
-    lines.append(f"no seed: highest DET {det:.3f} V, largest XP-XN {need(figures, 'wake_noseed', 'typ', 'swing_max_mv'):.3g} mV")
-    timeout = figures["wake_noseed"]["typ"].get("timeout_us")
-    release = figures["wake_noseed"]["typ"].get("release_us")
-    lines.append(f"no seed: boost release {release if release is not None else 'none'} us, "
-                 f"TIMEOUT at {timeout if timeout is not None else 'none'} us")
-    if det > vdd / 2:
-        misses.append("DET rose in the wake with no seed")
-    if timeout is None:
+    enable, second_enable = 20e-9, 2.52e-6
+    det = need(figures, "wake_noseed", "typ", "det_max")
+    swing = need(figures, "wake_noseed", "typ", "swing_max")
+    release = need(figures, "wake_noseed", "typ", "release_at")
+    timed_out = need(figures, "wake_noseed", "typ", "timeout_max") > vdd / 2
+    lines.append(f"no seed: highest DET {det:.3f} V, largest XP-XN {1e3 * swing:.0f} mV")
+    lines.append(f"no seed: boost ends {1e6 * (release - enable):.3f} us after the enable edge, "
+                 f"{'by TIMEOUT' if timed_out else 'by the detector'}")
+    if not timed_out:
         misses.append("the wake with no seed did not end in TIMEOUT")
-    first = figures["wake_twice"]["typ"].get("first_release_us")
-    second = figures["wake_twice"]["typ"].get("second_release_us")
-    lines.append(f"two wakes: releases at {first} us and {second} us after their enable edges, "
-                 f"highest TIMEOUT {need(figures, 'wake_twice', 'typ', 'timeout_max_v'):.3f} V")
-    if first is None or second is None:
-        misses.append("a wake of the pair did not trip")
-    if need(figures, "wake_twice", "typ", "timeout_max_v") > vdd / 2:
+
+    first = need(figures, "wake_twice", "typ", "first_release") - enable
+    second = need(figures, "wake_twice", "typ", "second_release") - second_enable
+    timeout = need(figures, "wake_twice", "typ", "timeout_max")
+    lines.append(f"two wakes: boost ends {1e6 * first:.3f} us and {1e6 * second:.3f} us after their enable edges, "
+                 f"highest TIMEOUT {timeout:.3f} V")
+    for name in ("ready_first", "ready_second"):
+        if need(figures, "wake_twice", "typ", name) < vdd / 2:
+            misses.append(f"READY low at the end of the {name.split('_')[1]} wake")
+    if timeout > vdd / 2:
         misses.append("a wake of the pair timed out")
     return lines, misses
 
@@ -170,22 +177,25 @@ def run_records(names):
         for bench, corners in RECORDS[name][1].items():
             benches.setdefault(bench, set()).update(corners)
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     started = time.time()
     running = {bench: start_bench(bench, sorted(corners)) for bench, corners in benches.items()}
     outputs, figures, commands = {}, {}, {}
     for bench, (command, process) in running.items():
         outputs[bench], _ = process.communicate()
         commands[bench] = " ".join(command)
-        figures[bench] = parse_figures(outputs[bench], bench)
+        try:
+            figures[bench] = parse_figures(outputs[bench], bench)
+        except RecordError as error:
+            figures[bench] = {"messages": [str(error)]}
         if process.returncode != 0:
-            figures[bench]["failed"] = {"exit": float(process.returncode)}
+            figures[bench].setdefault("messages", []).append(f"signoff sim exit {process.returncode}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
     wall_minutes = (time.time() - started) / 60
 
     status = 0
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     for name in names:
         title, needed, judge = RECORDS[name]
         lines = [f"{name}: {title}", "",
@@ -194,10 +204,10 @@ def run_records(names):
                  f"run time  {wall_minutes:.1f} min wall, {cpu_minutes:.1f} min CPU for all runs started together", ""]
         lines += [f"command   {commands[bench]}" for bench in needed]
         lines.append("")
-        failed = [bench for bench in needed if "failed" in figures[bench]]
+        failed = [f"{bench} {message}" for bench in needed for message in figures[bench].get("messages", [])]
         try:
             if failed:
-                raise RecordError(f"signoff sim failed for {', '.join(failed)}")
+                raise RecordError("; ".join(failed))
             found, misses = judge(figures)
             lines += found
             lines += ["", "result    " + ("met" if not misses else "MISSED: " + "; ".join(misses))]

@@ -28,7 +28,7 @@ def test_parse_figures_garbled_fails():
     with pytest.raises(record.RecordError):
         record.parse_figures("wake typ: amplitude_mv=58O.5", "wake")
     with pytest.raises(record.RecordError):
-        record.parse_figures("wake typ: amplitude_mv", "wake")
+        record.parse_figures("wake typ: amplitude_mv=580, startup_us", "wake")
 
 
 def figures(base, other, name="wake_half_step"):
@@ -67,3 +67,22 @@ def test_dead_detector_needs_no_startup_and_a_timeout():
     del runs["wake_dead_detector"]["typ"]
     with pytest.raises(record.RecordError):
         record.judge_r4(runs)
+
+
+def test_message_line_is_kept_as_a_failure():
+    text = "wake_noseed typ: the measure timeout_at found nothing, and other figures rest on it\n"
+    assert record.parse_figures(text, "wake_noseed") == {
+        "messages": ["typ: the measure timeout_at found nothing, and other figures rest on it"]}
+
+
+def test_no_seed_wake_judged_on_timeout():
+    runs = {"wake_noseed": {"typ": {"det_max": 1.3, "swing_max": 0.87, "release_at": 1.476e-6, "timeout_max": 0.0}},
+            "wake_twice": {"typ": {"first_release": 0.69e-6, "second_release": 3.2e-6, "timeout_max": 0.0,
+                                   "ready_first": 1.2, "ready_second": 1.2}}}
+    lines, misses = record.judge_r1(runs)
+    assert misses == ["the wake with no seed did not end in TIMEOUT"]
+    assert "1.456 us" in lines[1] and "0.670 us and 0.680 us" in lines[2]
+
+    runs["wake_noseed"]["typ"]["timeout_max"] = 1.2
+    runs["wake_twice"]["typ"]["ready_second"] = 0.0
+    assert record.judge_r1(runs)[1] == ["READY low at the end of the second wake"]

@@ -24,29 +24,17 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 .option method=trap
 .tran 1p 3.2u 0 4p
 
-* DET must stay low through the common-mode fall at enable, and the
-* sequencer must end the boost by its timeout.
+* DET must stay low through the common-mode fall at enable. Every figure is
+* a measure of its own, so a missing edge voids nothing else.
 .control
 set num_threads=1
-save v(half) v(xp) v(xn) v(det) v(det_en) v(boost) v(timeout) v(ready)
+save v(half) v(xp) v(xn) v(det) v(boost) v(timeout) v(ready)
 run
 let vdiff = v(xp) - v(xn)
-meas tran det_max    max v(det)
-meas tran swing_max  max vdiff
-meas tran timeout_at when v(timeout)=v(half) rise=1
-meas tran release_at when v(boost)=v(half) fall=1
-meas tran ready_max  max v(ready)
-echo "det_max_v = $&det_max"
-let swing_mv = 1e3*swing_max
-echo "swing_max_mv = $&swing_mv"
-echo "ready_max_v = $&ready_max"
-if length(release_at) > 0
-  let release = (release_at - 20n)*1e6
-  echo "release_us = $&release"
-end
-if length(timeout_at) > 0
-  let timeout = (timeout_at - 20n)*1e6
-  echo "timeout_us = $&timeout"
-end
+meas tran det_max     max v(det)
+meas tran swing_max   max vdiff
+meas tran timeout_max max v(timeout)
+meas tran ready_max   max v(ready)
+meas tran release_at  when v(boost)=v(half) fall=1
 .endc
 .end

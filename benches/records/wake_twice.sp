@@ -27,26 +27,15 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 .tran 1p 4.0u 0 4p
 
 * The second wake starts from what is left of the first oscillation after
-* 1 us of ring-down, with no new seed.
+* 1 us of ring-down, with no new seed. Every figure is a measure of its own.
 .control
 set num_threads=1
-save v(half) v(xp) v(xn) v(boost) v(timeout) v(ready)
+save v(half) v(boost) v(timeout) v(ready)
 run
 meas tran first_release  when v(boost)=v(half) fall=1
 meas tran second_release when v(boost)=v(half) fall=1 td=2.52u
 meas tran timeout_max    max v(timeout)
 meas tran ready_first    find v(ready) at=1.5u
 meas tran ready_second   find v(ready) at=3.99u
-echo "timeout_max_v = $&timeout_max"
-echo "ready_first_v = $&ready_first"
-echo "ready_second_v = $&ready_second"
-if length(first_release) > 0
-  let first = (first_release - 20n)*1e6
-  echo "first_release_us = $&first"
-end
-if length(second_release) > 0
-  let second = (second_release - 2.52u)*1e6
-  echo "second_release_us = $&second"
-end
 .endc
 .end
