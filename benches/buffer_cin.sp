@@ -6,20 +6,21 @@
 * One buffer at each end of the supply range
 * ---------------------------------------------------------------------------
 
-* Each buffer has its own supply and pad common mode, 0.55 V below it as the
-* core sets it, and a differential AC drive of 1 V across the pads.
-Vlow    vlow   0      1.08
-Venl    enl    0      1.08
-Vcml    cml    0      0.53
+* Each buffer has its own supply, 10 % either side of the corner's VDD (1.08 V
+* and 1.32 V at typ), a pad common mode 0.55 V below it as the core sets it,
+* and a differential AC drive of 1 V across the pads.
+Vlow    vlow   0      {0.9*vdd}
+Venl    enl    0      {0.9*vdd}
+Vcml    cml    0      {0.9*vdd-0.55}
 Vpl     cml    xpl    dc 0 ac 0.5
 Vnl     xnl    cml    dc 0 ac 0.5
 Xlow    xpl xnl enl clkl clkbl vlow 0 bawosc_buf
 Cll     clkl   0      20f
 Cbl     clkbl  0      20f
 
-Vhigh   vhigh  0      1.32
-Venh    enh    0      1.32
-Vcmh    cmh    0      0.77
+Vhigh   vhigh  0      {1.1*vdd}
+Venh    enh    0      {1.1*vdd}
+Vcmh    cmh    0      {1.1*vdd-0.55}
 Vph     cmh    xph    dc 0 ac 0.5
 Vnh     xnh    cmh    dc 0 ac 0.5
 Xhigh   xph xnh enh clkh clkbh vhigh 0 bawosc_buf

@@ -9,7 +9,7 @@
 * Each loop is cut between its feedback resistor and its stage input, with
 * Middlebrook's voltage and current injection at the cut, so both sides of
 * the cut keep their own loading. Side 1 has the first-stage loop open and
-* side 2 the output-stage loop; the other loop stays closed in each.
+* side 2 the second-stage loop; the other loop stays closed in each.
 Vsup    vdd    0      {vdd}
 Ven     en0    0      {vdd}
 Ren     en0    en     1k
@@ -22,7 +22,7 @@ Vinj1   fb1    in1    dc 0 ac 1
 Iinj1   0      in1    dc 0 ac 0
 Cload1  out1   0      20f
 
-Xout    x2 a1 a1 in2 fb2 en out2 vdd 0 bawosc_buf_side
+Xsecond x2 a1 a1 in2 fb2 en out2 vdd 0 bawosc_buf_side
 Vinj2   fb2    in2    dc 0 ac 1
 Iinj2   0      in2    dc 0 ac 0
 Cload2  out2   0      20f
@@ -48,7 +48,7 @@ let loop1 = (tv*ti - 1)/(tv + ti + 2)
 let loopdb1 = db(loop1)
 let loopph1 = 180/pi*cph(loop1)
 
-* output stage
+* second stage
 let tv = -ac1.v(fb2)/ac1.v(in2)
 let ti = -i(vinj2)/(1 + i(vinj2))
 let loop2 = (tv*ti - 1)/(tv + ti + 2)
@@ -76,9 +76,9 @@ if found = 2
   echo "loop_dc_db_first = $&dcgain1"
   echo "crossover_ghz_first = $&cross1"
   echo "phase_margin_deg_first = $&margin1"
-  echo "loop_dc_db_output = $&dcgain2"
-  echo "crossover_ghz_output = $&cross2"
-  echo "phase_margin_deg_output = $&margin2"
+  echo "loop_dc_db_second = $&dcgain2"
+  echo "crossover_ghz_second = $&cross2"
+  echo "phase_margin_deg_second = $&margin2"
   let worst = margin1
   if margin2 < margin1
     let worst = margin2

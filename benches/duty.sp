@@ -27,7 +27,7 @@ Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed=10 tseed=2
 .tran 1p 300n 0 4p
 
 * ---------------------------------------------------------------------------
-* Duty cycle over the last 20 ns
+* Duty cycle and swing over the last 20 ns
 * ---------------------------------------------------------------------------
 
 * The high time is taken from the first rising and first falling crossing
@@ -69,6 +69,33 @@ if found = 8
     let worst = dclkb
   end
   echo "duty_pct = $&worst"
+end
+
+* swing, highest low level and lowest high level of CLK and CLKB
+meas tran plow min v(clk) from=280n to=300n
+meas tran phigh max v(clk) from=280n to=300n
+meas tran nlow min v(clkb) from=280n to=300n
+meas tran nhigh max v(clkb) from=280n to=300n
+meas tran halfref avg v(half) from=280n to=300n
+let found = length(plow) + length(phigh) + length(nlow) + length(nhigh)
+let found = found + length(halfref)
+if found = 5
+  let low  = plow
+  if nlow > plow
+    let low = nlow
+  end
+  let high = phigh
+  if nhigh < phigh
+    let high = nhigh
+  end
+  let lowpct  = 50*low/halfref
+  let highpct = 50*high/halfref
+  echo "swing_low_v = $&low"
+  echo "swing_high_v = $&high"
+  echo "swing_low_pct = $&lowpct"
+  echo "swing_high_pct = $&highpct"
+  let span = highpct - lowpct
+  echo "swing_pct = $&span"
 end
 .endc
 .end

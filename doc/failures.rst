@@ -99,3 +99,70 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
    * - Loop phase margin read 253 deg
      - The current-injection ratio of the loop bench had its sign reversed.
      - Sign corrected (75.5 deg at typ).
+   * - Duty 51 % at every corner, but CLK swings only 0.47 to 0.61 V at slow
+     - Second cut: two AC-coupled self-biased stages on each side, the
+       second driving 20 fF, hold the mean of the clock at their own
+       threshold, but their gain at 2.53 GHz at the slow corner is too low
+       to reach the rails.
+     - Third cut below.
+   * - A chain of self-biased inverters stays small-swing at slow, however
+       long
+     - Each self-biased inverter gains 0.6 to 0.9 at 2.53 GHz at ss,
+       1.08 V and -20 C, because both its devices sit almost at threshold.
+     - A first stage whose PMOS gate is biased from the pad. The core holds
+       the pad one PMOS Vsg below VDD, so this PMOS copies the core's
+       reference-set current density at every corner and the stage gains
+       about 2 at slow.
+   * - Buffer current of 490 to 560 uA at typ
+     - A self-biased inverter at its threshold draws about 40 uA per um of
+       total width at typ and 145 at fast, but 4 at slow, so stages sized
+       for slow are costly at typ and fast.
+     - The self-biased stage kept small, with the gain taken from the
+       pad-biased stage (420 uA at typ).
+   * - Self-biased output stage missed both rails and moved the duty cycle
+       by 3 to 5 %
+     - Its AC-coupled input lost about 20 % of the swing to Miller
+       capacitance, and edge asymmetry moved its mean.
+     - A DC-coupled output inverter after the self-biased stage.
+   * - Duty 45 % at slow with equal P/N ratios
+     - The PMOS is the weaker device at large overdrive.
+     - Output inverter P/N of 3 against 2.5 (duty 50.5 to 52.2 %).
+   * - Output stages with one PMOS biased from the pad or a replica output
+       gave duty from 41 to 86 %
+     - Their duty cycle followed the P/N ratio closely.
+     - Rejected.
+   * - A buffer-only bench with a sine drive showed 0.09 to 1.01 V at slow,
+       the full duty bench 0.20 to 0.92 V
+     - The pad-biased PMOS gate loads the core through its Miller
+       capacitance. A 9 um device cut the slow pad amplitude from 0.20 to
+       0.157 V.
+     - Device cut to 7 um (0.172 V on the pad) and the buffer judged only
+       on the full duty bench. At slow CLK still swings only 0.25 to
+       0.89 V, listed as buffer_swing in signoff/pending.
+
+4 Top level and benches
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DET_EN rose 81 ns after EN instead of 175 ns, and the timeout came
+       at 1.5 us
+     - The wake bench's adc_bridge had a band from 0.4 to 0.6 VDD that
+       reads as X. Icarus takes both 0 to X and X to 1 as rising edges, so
+       the sequencer counted every clock edge twice, and its two-sample
+       detector filter took both samples on one edge.
+     - One threshold at VDD/2 with no band. tests/test_seq_bridge.py runs
+       the sequencer through the bench's bridges and checks the blanking,
+       the timeout and the two-sample filter. Every wake before the fix was
+       run again.
+   * - Detector sinks at 20 mV in the wake, against 150 mV
+     - When DET_EN rises the sinks start before the follower gates, which
+       come up through 200 kohm, and pull HOLD and the replica down for
+       about 90 ns. HOLD stays below the replica, so DET stays low.
+     - Not fixed. The wake's headroom row reads the sinks from 100 ns after
+       DET_EN rises, and the dip is listed in signoff/pending.

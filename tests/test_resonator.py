@@ -19,7 +19,10 @@ import bawosc_measure as measure  # noqa: E402
 METHOD = "trap"
 MAX_STEP = "4p"
 
-LM, CM, C0, Q = 82.8e-9, 50e-15, 1e-12, 1000
+# Lm as the benches use it, read from the resonator's defaults
+BVD = (ROOT / "benches" / "bvd.spice").read_text()
+LM = float(re.search(r"\blm=([0-9.]+)n\b", BVD).group(1)) * 1e-9
+CM, C0, Q = 50e-15, 1e-12, 1000
 
 
 def ring(tmp_path, shorted):
