@@ -2,11 +2,12 @@
 * bvd.spice: off-chip BAW resonator, Butterworth-Van Dyke
 * ----------------------------------------------------------------------------
 
-* Lm is set for 2.53 GHz at the typical corner on the signed-off netlist.
+* Lm is set for 2.53 GHz at the typical corner on the signed-off netlist,
+* from one run at a 2 ps step (make record-lm).
 * Rm follows from Q at series resonance, Rm = sqrt(Lm/Cm)/Q.
 * The kT/C start is a step of vseed in series with Cm at tseed, which is the
 * same as that voltage on Cm with no motional current.
-.subckt bawosc_bvd XP XN lm=82.8n cm=50f c0=1p q=1000 vseed=0.3m tseed=0
+.subckt bawosc_bvd XP XN lm=82.92n cm=50f c0=1p q=1000 vseed=0.3m tseed=0
 C0     XP   XN    {c0}
 Lm     XP   nm1   {lm}
 Rm     nm1  nm2   {sqrt(lm/cm)/q}
