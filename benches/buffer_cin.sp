@@ -6,21 +6,21 @@
 * One buffer at each end of the supply range
 * ---------------------------------------------------------------------------
 
-* Each buffer has its own supply, 10 % either side of the corner's VDD (1.08 V
-* and 1.32 V at typ), a pad common mode 0.55 V below it as the core sets it,
-* and a differential AC drive of 1 V across the pads.
-Vlow    vlow   0      {0.9*vdd}
-Venl    enl    0      {0.9*vdd}
-Vcml    cml    0      {0.9*vdd-0.55}
+* Each buffer has its own supply, 0.12 V either side of the corner's VDD but
+* never outside 1.08 V to 1.32 V, so typ spans the whole range. The pad common
+* mode sits 0.55 V below the supply, and 1 V of AC drive is across the pads.
+Vlow    vlow   0      {max(1.08, vdd-0.12)}
+Venl    enl    0      {max(1.08, vdd-0.12)}
+Vcml    cml    0      {max(1.08, vdd-0.12)-0.55}
 Vpl     cml    xpl    dc 0 ac 0.5
 Vnl     xnl    cml    dc 0 ac 0.5
 Xlow    xpl xnl enl clkl clkbl vlow 0 bawosc_buf
 Cll     clkl   0      20f
 Cbl     clkbl  0      20f
 
-Vhigh   vhigh  0      {1.1*vdd}
-Venh    enh    0      {1.1*vdd}
-Vcmh    cmh    0      {1.1*vdd-0.55}
+Vhigh   vhigh  0      {min(1.32, vdd+0.12)}
+Venh    enh    0      {min(1.32, vdd+0.12)}
+Vcmh    cmh    0      {min(1.32, vdd+0.12)-0.55}
 Vph     cmh    xph    dc 0 ac 0.5
 Vnh     xnh    cmh    dc 0 ac 0.5
 Xhigh   xph xnh enh clkh clkbh vhigh 0 bawosc_buf

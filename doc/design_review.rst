@@ -125,3 +125,140 @@ the second.
        and TIMEOUT is high.
      - CI: logic_bench (READY never high with BOOST, READY at the release,
        READY low after a timeout).
+
+The buffer was later changed from the plan's self-biased inverter and
+driver to a pad-biased gain stage, a self-biased inverter and a DC-coupled
+output inverter with P/N 3. The change was reviewed in the same way, with
+short duty runs at slow and fast-and-hot at 1.08 V, and gave the findings
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - At ss, 1.08 V and -20 C, 20 mismatch samples give duty from 37.7
+       to 70.8 %, 16 of them outside 45 to 55 %. CLK is a slew-limited
+       triangle there, so its crossing follows the output inverter's
+       pull-up to pull-down ratio, which the mismatch of its small NMOS
+       spreads.
+     - fails duty under mismatch
+     - Not fixed yet. An output stage that reaches the rails at slow, or a
+       loop that holds the duty cycle, is needed.
+     - CI: duty_cycle_mismatch_slow row (20 samples at slow), listed in
+       signoff/pending.
+   * - B2
+     - CLK swings 0.25 to 0.89 V at slow (59 % of VDD).
+     - fails buffer_swing
+     - As B1.
+     - CI: buffer_swing row, listed in signoff/pending.
+   * - B3
+     - The duty bench reads 280 to 300 ns after a 10 V seed. At slow the
+       amplitude is 343 mV there and 409 mV at 780 ns, and the duty moves
+       from 52.2 to 49.8 %.
+     - dishonest figure
+     - Not fixed yet. A longer run would more than double the duty bench's
+       share of CI.
+     - Listed as duty_settling in signoff/pending.
+   * - B4
+     - Duty is taken at VDD/2. At slow a divider threshold at 0.45 VDD sees
+       57.3 % and one at 0.55 VDD sees 47.1 %.
+     - risk
+     - The datasheet states the threshold with the duty cycle. Sharper
+       edges (B1) reduce the spread.
+     - Datasheet, section 4.
+   * - B5
+     - buffer_loop and buffer_start hold the pad at VDD - 0.55 V, while the
+       core's PMOS Vsg is 0.60 to 0.62 V at slow and 0.44 V at fast, 85 C
+       and 1.08 V. The first stage takes its current from that level.
+     - risk
+     - Not fixed yet. The pad level should come from a replica of the
+       core's PMOS at its current density.
+     - Listed as buffer_bias_benches in signoff/pending.
+   * - B6
+     - buffer_cin set its supplies at 0.9 and 1.1 times the corner's VDD,
+       which is 0.97 V at slow and 1.45 V at fast.
+     - dishonest figure
+     - Supplies 0.12 V either side of VDD, held within 1.08 to 1.32 V.
+     - buffer_cin at every corner in CI.
+   * - B7
+     - The plan's buffer description and its 350 uA budget no longer match
+       the design, which draws 420 uA at typ with a first stage that
+       follows the core's boosted current.
+     - record gap
+     - The datasheet gives the measured current. The plan is outside the
+       project.
+     - Listed as plan_buffer in signoff/pending.
+
+The review found the first stage's DC bias sound at slow and at fast and
+hot with 1.08 V, the pad loading acceptable (409 mV differential at slow
+after 780 ns), the standby leakage inside the reported 74 nA, and the
+feedback loops dominated by Rf Cin near 50 MHz.
+
+3 Review runs
+=============
+
+The records below were made on the schematic by the Makefile's record
+targets, and each is kept as a text record under ``doc/runs/`` with its
+commands and figures. Each names the commit it ran on. The wake runs are at
+the typical corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 42 20
+
+   * - No.
+     - Run
+     - Result
+     - Record
+   * - R1
+     - Wake of the symmetric schematic with no seed, and two wakes with
+       1 us disabled between them.
+     - Missed as planned. With no seed DET stayed low through the
+       common-mode fall, but the simulator's own rounding seeded the growth,
+       and the detector ended the boost at 1.49 us with 0.98 V of swing,
+       not TIMEOUT. The two wakes both tripped, at 0.74 us and 0.80 us
+       after their enable edges, and READY was high after each.
+     - r1_wakes (``make record-r1``)
+   * - R3
+     - Detector sinks with the core boosted.
+     - Met at typ in the wake, 184 mV against 150 mV from 100 ns after
+       DET_EN rises. In the first 90 ns the sinks fall to about 20 mV
+       while HOLD stays below the replica (listed as det_enable_dip). The
+       wake bench prints this figure at every corner in CI.
+     - det_sinks, and the det_headroom_boosted row of the wake
+   * - R4
+     - Wake with the detector's DET held low at the sequencer, as with a
+       threshold above every amplitude, at all three corners.
+     - Met. TIMEOUT ended the boost 2.956 us after the enable edge at every
+       corner, and no start-up figure was printed although the swing was
+       612 to 726 mV.
+     - r4_dead_detector (``make record-r4``)
+   * - R5
+     - Typical wake at a 2 ps step against the 4 ps wake.
+     - Missed. Amplitude moved 0.03 %, but start-up moved 4.0 % and
+       frequency 237 ppm. The release is taken on the 32 MHz clock, so a
+       slightly earlier crossing of the threshold moves it by one period
+       (31 ns, 3.5 % of start-up). The frequency change is the trapezoidal
+       warp, (w h)^2/12, which is 330 ppm at 4 ps and 83 ppm at 2 ps. Lm is
+       chosen at 2 ps, so the 4 ps benches read about 250 ppm low, inside
+       the 0.1 % of function_typical.
+     - r5_half_step (``make record-r5``), lm_select (``make record-lm``)
+   * - R6
+     - CPU time of one wake and of the whole signoff run.
+     - One typical wake took 13.1 min of CPU, against the plan's 5 to 10.
+       The whole signoff run took 18.0 min on 7 jobs and 95 min of CPU,
+       before the slow mismatch row added 20 duty runs. The three wakes
+       run side by side and set the wall time.
+     - r6_cpu_time (``make record-r6``)
+   * - R8
+     - Typical wakes from +0.3 mV and -0.3 mV seeds.
+     - Met. Start-up and amplitude agree to all printed digits, since the
+       schematic is symmetric and the second wake is the mirror image of
+       the first.
+     - r8_seeds (``make record-r8``)

@@ -22,7 +22,43 @@ then drops it to nominal and raises READY.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, in one `signoff run signoff/bawosc.toml
+-j 7` at commit f3bb86f (run record r6_cpu_time in doc/runs), except the
+slow mismatch row, which comes from `signoff sim signoff/bawosc.toml duty
+--corner slow --samples 20` at the same circuit. No layout is drawn yet, so
+no figure comes from an extracted netlist. The table gives each row of the
+specification, then the project's own rows.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| amplitude (mV peak, differential) | at least 300 | 510.9 | 410.9 | 476.5 | met, schematic only |
+| startup (us) | at most 2.0 | 0.938 | 1.128 | 1.084 | met, schematic only |
+| supply_current (mA) | at most 0.75 | 0.683 | | | met |
+| standby_current (nA) | at most 100 | | | 74.3 | met |
+| duty_cycle (%) | 45 to 55 | 50.63 | 52.13 | 50.48 | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.79 to 51.74 | | | met |
+| pushing (ppm) | at most 200 | 13.8 | | | met, schematic only |
+| model_agreement (%) | at most 15 | | | | not built, pending |
+| phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.3 | -124.1 | -122.6 | met |
+| function_typical (GHz) | 2.5275 to 2.5325 | 2.52943 | | | met |
+| function (GHz) | 2.5174 to 2.5427 | 2.52943 | 2.52930 | 2.52950 | met |
+| core_stability (mV) | at most 5 | 7e-10 | 1e-9 | 1.4e-9 | met |
+| buffer_stability (deg) | at least 45 | 68.2 | 67.2 | 69.1 | met |
+| buffer_startup (ns) | at most 100 | 23.1 | 28.0 | 21.5 | met |
+| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | met |
+| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | met (slow and fast in one flow) |
+| logic_route (violations) | 0 | 0 | | | met |
+| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.958 | 2.020 | 1.692 | met |
+| det_threshold (mV) | 340 to 460 | 401.1 | 386.3 | 420.3 | met |
+| det_false_trip | 0 | 0 | 0 | 0 | met |
+| det_current (uA) | at most 40 | 24.6 | 23.2 | 26.1 | met |
+| det_headroom, det_headroom_driven (mV) | at least 150 | 261, 315 | 239, 296 | 273, 323 | met |
+| det_headroom_boosted (mV) | at least 150 | 183.9 | 144.6 | 236.4 | missed at slow, pending |
+| buffer_swing (% of VDD) | at least 80 | 103.9 | 59.5 | 101.9 | missed at slow, pending |
+| duty_cycle_mismatch_slow (%, 20 samples) | 45 to 55 | | SLOWMM | | missed, pending |
+
+The last line of `signoff run` is SIGNOFF OPEN while every miss stands in
+signoff/pending. Only SIGNOFF PASS is signed off, and this IP is not.
 
 ## Use
 
