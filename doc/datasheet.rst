@@ -134,7 +134,7 @@ The IP is not signed off. The rows and parts below are open, and
 signoff/pending lists each with its figure.
 
 - CLK swings only 0.25 to 0.89 V at slow, and 20 mismatch samples at slow
-  spread its duty cycle from 37.7 to 70.8 %.
+  spread its duty cycle from 37.75 to 70.57 %.
 - The lowest detector sink Vds in the boosted wake is 144.6 mV at slow
   against the project's 150 mV.
 - The Verilog-A model, its agreement row, the drawn core and bias, the

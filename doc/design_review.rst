@@ -142,8 +142,8 @@ below.
      - Fix
      - Test or run
    * - B1
-     - At ss, 1.08 V and -20 C, 20 mismatch samples give duty from 37.7
-       to 70.8 %, 16 of them outside 45 to 55 %. CLK is a slew-limited
+     - At ss, 1.08 V and -20 C, 20 mismatch samples give duty from 37.75
+       to 70.57 %, 16 of them outside 45 to 55 %. CLK is a slew-limited
        triangle there, so its crossing follows the output inverter's
        pull-up to pull-down ratio, which the mismatch of its small NMOS
        spreads.

@@ -10,11 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import record  # noqa: E402
 
-OUTPUT = """\
-wake typ: amplitude_mv=580.5, frequency_ghz=2.5301, timed_out=0, release_us=0.91, startup_us=1.12
-row amplitude, met on the schematic: 580.5 mV (at least 300) at typ
-wake_half_step typ: amplitude_mv=581, frequency_ghz=2.53011, timed_out=0, release_us=0.9, startup_us=1.1
-"""
+OUTPUT = (Path(__file__).resolve().parent / "cases" / "signoff_sim_output.txt").read_text()
 
 
 def test_parse_figures_by_bench():
@@ -86,3 +82,13 @@ def test_no_seed_wake_judged_on_timeout():
     runs["wake_noseed"]["typ"]["timeout_max"] = 1.2
     runs["wake_twice"]["typ"]["ready_second"] = 0.0
     assert record.judge_r1(runs)[1] == ["READY low at the end of the second wake"]
+
+
+def test_lm_scales_with_the_square_of_frequency():
+    lines, misses = record.judge_lm({"lm_select": {"typ": {"frequency_mhz": 2530.0 * 1.01}}})
+    lm_now = float(lines[0].split()[-2])
+    assert lines[2].split()[-6] == f"{lm_now * 1.01 ** 2:.2f}" and misses == []
+    lines, _ = record.judge_lm({"lm_select": {"typ": {"frequency_mhz": 2530.0 / 1.01}}})
+    assert lines[2].split()[-6] == f"{lm_now / 1.01 ** 2:.2f}"
+    with pytest.raises(record.RecordError):
+        record.judge_lm({"lm_select": {"typ": {}}})

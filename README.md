@@ -55,7 +55,7 @@ specification, then the project's own rows.
 | det_headroom, det_headroom_driven (mV) | at least 150 | 261, 315 | 239, 296 | 273, 323 | met |
 | det_headroom_boosted (mV) | at least 150 | 183.9 | 144.6 | 236.4 | missed at slow, pending |
 | buffer_swing (% of VDD) | at least 80 | 103.9 | 59.5 | 101.9 | missed at slow, pending |
-| duty_cycle_mismatch_slow (%, 20 samples) | 45 to 55 | | SLOWMM | | missed, pending |
+| duty_cycle_mismatch_slow (%, 20 samples) | 45 to 55 | | 37.75 to 70.57 (16 of 20 outside) | | missed, pending |
 
 The last line of `signoff run` is SIGNOFF OPEN while every miss stands in
 signoff/pending. Only SIGNOFF PASS is signed off, and this IP is not.
@@ -89,5 +89,5 @@ figure not yet met and every part not yet built.
 | flow/     | the sequencer's OpenROAD flow settings and timing script                 |
 | scripts/  | measurements (envelope, 1 dB band, duty, pushing), records and plots    |
 | signoff/  | the sign-off configuration, the locked limits and the pending list       |
-| tests/    | pytest tests and planted faults                                          |
+| tests/    | pytest tests, their cases and fixtures, and planted faults               |
 | doc/      | datasheet, design review, design failures and run records                |
