@@ -27,7 +27,9 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 * Detector sinks are read while DET_EN is high with the core boosted. The
 * window opens 100 ns after DET_EN rises, because the sinks start before the
 * follower gates and pull HOLD and the replica to about 20 mV for some 90 ns.
-* HOLD stays below the replica through that dip, so DET stays low.
+* HOLD stays below the replica through that dip, so DET stays low. The
+* window closes 2 ns before DET_EN falls, because the enable switches then
+* cut the sinks off and their drains fall to VSS.
 .control
 set num_threads=1
 save v(xp) v(xn) v(clkp) v(boost) v(timeout) v(en) v(det_en) v(half)
@@ -38,11 +40,12 @@ wrdata wake.txt v(xp)-v(xn) v(clkp) v(boost) v(timeout) v(en)
 meas tran armed    when v(det_en)=v(half) rise=1
 meas tran disarmed when v(det_en)=v(half) fall=1
 if length(armed) + length(disarmed) = 2
-  let from = armed + 100n
-  if disarmed > from
-    meas tran main      min v(xosc.xdut.xdet.nh1)   from=$&from to=$&disarmed
-    meas tran replica   min v(xosc.xdut.xdet.nr1)   from=$&from to=$&disarmed
-    meas tran reference min v(xosc.xdut.xdet.nref1) from=$&from to=$&disarmed
+  let from  = armed + 100n
+  let until = disarmed - 2n
+  if until > from
+    meas tran main      min v(xosc.xdut.xdet.nh1)   from=$&from to=$&until
+    meas tran replica   min v(xosc.xdut.xdet.nr1)   from=$&from to=$&until
+    meas tran reference min v(xosc.xdut.xdet.nref1) from=$&from to=$&until
     let lowest = main
     if replica < lowest
       let lowest = replica

@@ -135,8 +135,10 @@ signoff/pending lists each with its figure.
 
 - CLK swings only 0.25 to 0.89 V at slow, and 20 mismatch samples at slow
   spread its duty cycle from 37.75 to 70.57 %.
-- The lowest detector sink Vds in the boosted wake is 144.6 mV at slow
-  against the project's 150 mV.
 - The Verilog-A model, its agreement row, the drawn core and bias, the
   extracted wake and pushing, and the project's own layout-rule script are
   not built yet.
+- The detector's sinks dip for about 90 ns after DET_EN rises, its
+  threshold has no mismatch row yet, the duty bench reads before the slow
+  amplitude has settled, and the buffer benches hold the pad at a fixed
+  level below VDD.

@@ -227,10 +227,11 @@ the typical corner unless a corner is named.
      - r1_wakes (``make record-r1``)
    * - R3
      - Detector sinks with the core boosted.
-     - Met at typ in the wake, 184 mV against 150 mV from 100 ns after
-       DET_EN rises. In the first 90 ns the sinks fall to about 20 mV
-       while HOLD stays below the replica (listed as det_enable_dip). The
-       wake bench prints this figure at every corner in CI.
+     - Met in the wake at every corner, at least 219 mV against 150 mV
+       between 100 ns after DET_EN rises and 2 ns before it falls. In the
+       first 90 ns the sinks fall to about 20 mV while HOLD stays below the
+       replica (listed as det_enable_dip). The wake bench prints this
+       figure at every corner in CI.
      - det_sinks, and the det_headroom_boosted row of the wake
    * - R4
      - Wake with the detector's DET held low at the sequencer, as with a

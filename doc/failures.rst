@@ -166,3 +166,9 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        about 90 ns. HOLD stays below the replica, so DET stays low.
      - Not fixed. The wake's headroom row reads the sinks from 100 ns after
        DET_EN rises, and the dip is listed in signoff/pending.
+   * - Detector sinks read 144.6 mV at slow in the boosted wake, against
+       150 mV
+     - The window ran to the instant DET_EN crossed VDD/2, when the enable
+       switches were already cutting the sinks off, and every minimum fell
+       on that last instant.
+     - The window closes 2 ns before DET_EN falls (219.4 mV at slow).

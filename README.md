@@ -25,7 +25,10 @@ then drops it to nominal and raises READY.
 All figures come from the schematic, in one `signoff run signoff/bawosc.toml
 -j 7` at commit f3bb86f (run record r6_cpu_time in doc/runs), except the
 slow mismatch row, which comes from `signoff sim signoff/bawosc.toml duty
---corner slow --samples 20` at the same circuit. No layout is drawn yet, so
+--corner slow --samples 20` at the same circuit, and det_headroom_boosted,
+which comes from `signoff sim signoff/bawosc.toml wake` at each corner
+after its window was corrected (every other wake figure of those runs
+equals the sign-off run's). No layout is drawn yet, so
 no figure comes from an extracted netlist. The table gives each row of the
 specification, then the project's own rows.
 
@@ -53,7 +56,7 @@ specification, then the project's own rows.
 | det_false_trip | 0 | 0 | 0 | 0 | met |
 | det_current (uA) | at most 40 | 24.6 | 23.2 | 26.1 | met |
 | det_headroom, det_headroom_driven (mV) | at least 150 | 261, 315 | 239, 296 | 273, 323 | met |
-| det_headroom_boosted (mV) | at least 150 | 183.9 | 144.6 | 236.4 | missed at slow, pending |
+| det_headroom_boosted (mV) | at least 150 | 254.8 | 219.4 | 272.4 | met |
 | buffer_swing (% of VDD) | at least 80 | 103.9 | 59.5 | 101.9 | missed at slow, pending |
 | duty_cycle_mismatch_slow (%, 20 samples) | 45 to 55 | | 37.75 to 70.57 (16 of 20 outside) | | missed, pending |
 
