@@ -254,8 +254,10 @@ the typical corner unless a corner is named.
      - CPU time of one wake and of the whole signoff run.
      - One typical wake took 13.1 min of CPU, against the plan's 5 to 10.
        The whole signoff run took 18.0 min on 7 jobs and 95 min of CPU,
-       before the slow mismatch row added 20 duty runs. The three wakes
-       run side by side and set the wall time.
+       before the slow mismatch row added 20 duty runs. With that row, the
+       whole of ``.ci/run`` on a clean clone took 19.1 min on 8 jobs and
+       126 min of CPU, at commit 83a8d62. The three wakes run side by side
+       and set the wall time.
      - r6_cpu_time (``make record-r6``)
    * - R8
      - Typical wakes from +0.3 mV and -0.3 mV seeds.
