@@ -16,8 +16,10 @@ and raises READY. Two buffers turn the pad voltages into the clocks CLK and
 CLKB.
 
 Every figure in this datasheet comes from the schematic, with junction areas
-and estimated wire loads, in the sign-off run named in the README. No block
-is drawn yet, and no figure comes from an extracted netlist.
+and estimated wire loads, in the run ``signoff run signoff/bawosc.toml -j 7``
+at commit f3bb86f (run record r6_cpu_time), unless the text names another
+run. No block is drawn yet, and no figure comes from an extracted netlist
+or from a model.
 
 2 Pins
 ======
@@ -98,7 +100,8 @@ Phase noise at 100 kHz (dBc/Hz)   -123.3     -124.1     -122.6     estimate
 The frequency is within 0.1 % of 2.53 GHz at typ and within 0.5 % at every
 corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
-and Lm of 82.92 nH was chosen from a 2 ps run at typ. Across 1.08 V to
+and Lm of 82.92 nH was chosen from a 2 ps run at typ (run record
+lm_select). Across 1.08 V to
 1.32 V at typ the frequency moves by 13.8 ppm (limit 200 ppm). Under 20
 mismatch samples at typ the duty cycle stays within 49.79 to 51.74 %. At
 slow the clock is slew-limited, so its duty cycle depends on the threshold
@@ -125,7 +128,7 @@ below.
 .. image:: img/pushing.png
 
 Both plots are made by scripts/plots.py from the wake and pushing runs of
-the sign-off run named in the README.
+that sign-off run, on the schematic.
 
 6 Open items
 ============

@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bawosc_measure as measure  # noqa: E402
+import pushing_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"slow": "ss, 1.08 V, -20 C", "typ": "tt, 1.2 V, 27 C", "fast": "ff, 1.32 V, 85 C"}
@@ -50,13 +51,9 @@ def wake_curves(folder, output):
 
 
 def pushing_curve(folder, output):
-    supplies, frequencies = [], []
-    for name in ("1080", "1200", "1320"):
-        path = folder / f"pushing_{name}.txt"
-        time, (diff,) = measure.read_wrdata(path, 1)
-        supplies.append(int(name) / 1000)
-        frequencies.append(measure.frequency(time, diff, time[-1] - 100e-9, time[-1]))
-    frequencies = np.array(frequencies)
+    names = sorted(pushing_post.SUPPLIES, key=pushing_post.SUPPLIES.get)
+    supplies = [pushing_post.SUPPLIES[name] for name in names]
+    frequencies = np.array([pushing_post.run_frequency(folder / f"pushing_{name}.txt") for name in names])
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     axis.plot(supplies, 1e6 * (frequencies / frequencies[1] - 1), "o-")
     axis.set_xlabel("VDD (V)")
