@@ -101,8 +101,8 @@ The frequency is within 0.1 % of 2.53 GHz at typ and within 0.5 % at every
 corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.92 nH was chosen from a 2 ps run at typ (run record
-lm_select). Across 1.08 V to
-1.32 V at typ the frequency moves by 13.8 ppm (limit 200 ppm). Under 20
+lm_select). Across 1.08 V to 1.32 V at typ the frequency moves by 13.8 ppm
+(limit 200 ppm). Under 20
 mismatch samples at typ the duty cycle stays within 49.79 to 51.74 %. At
 slow the clock is slew-limited, so its duty cycle depends on the threshold
 of the stage it drives: 57.3 % at 0.45 VDD and 47.1 % at 0.55 VDD, from the
