@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl wake test pytest signoff pending clean
+.PHONY: all rtl wake test pytest signoff pending clean layout layout-png
 
 # typical wake
 all: wake
@@ -27,7 +27,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS); \
@@ -39,6 +39,20 @@ pending:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layout of the core and bias
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/bawosc_core.gds
+
+build/gds/bawosc_core.gds: layout/bawosc_layout.py
+	$(PYTHON_EXE) layout/bawosc_layout.py build/gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds doc/img
 
 # ----------------------------------------------------------------------------
 # Sequencer testbench and reset test

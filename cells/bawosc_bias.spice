@@ -70,11 +70,4 @@ XVBNOF VBN   ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p
 * 150 fF holds VBN against the gate swing coupled through the NMOS resistors.
 XCVBN  VBN   VSS        cap_cmim w=10u l=10u
 
-* estimated wire loads
-Cwenb  ENB   VSS   2f
-Cwon   ON    VSS   2f
-Cwonb  ONB   VSS   2f
-Cwpg   PG    VSS   2f
-Cwsref SREF  VSS   2f
-
 .ends bawosc_bias

@@ -23,11 +23,13 @@ XMN2   XN    GN2   TAIL  VSS  sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.02p as=1.38p p
 * ----------------------------------------------------------------------------
 * Cross coupling
 * ----------------------------------------------------------------------------
-* Cc about 3.5 Cg passes k of about 0.78 of the swing to each gate.
-XCP1   XN    GP1        cap_cmim w=8u l=8u
-XCP2   XP    GP2        cap_cmim w=8u l=8u
-XCN1   XN    GN1        cap_cmim w=6u l=6u
-XCN2   XP    GN2        cap_cmim w=6u l=6u
+* Cc about 3.5 Cg passes k of about 0.78 of the swing to each gate. The
+* top plate is on the gate, so the bottom plate's own capacitance to the
+* substrate loads the pad rather than the divider.
+XCP1   GP1   XN         cap_cmim w=8u l=8u
+XCP2   GP2   XP         cap_cmim w=8u l=8u
+XCN1   GN1   XN         cap_cmim w=6u l=6u
+XCN2   GN2   XP         cap_cmim w=6u l=6u
 
 * gate bias
 * R (Cc + Cg) near 0.35 ns keeps the multivibrator mode stable at boost.
@@ -54,13 +56,5 @@ XTN    TAIL  VT    VSS   VSS  sg13_lv_nmos w=50u l=1u ng=25 ad=9.8p as=9.8p pd=6
 
 * boost, 50 fingers on VTB
 XTB    TAIL  VTB   VSS   VSS  sg13_lv_nmos w=100u l=1u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-
-* estimated wire loads
-Cwtail TAIL  VSS   10f
-Cwcm   CM    VSS   2f
-Cwgp1  GP1   VSS   2f
-Cwgp2  GP2   VSS   2f
-Cwgn1  GN1   VSS   2f
-Cwgn2  GN2   VSS   2f
 
 .ends bawosc_core

@@ -1,0 +1,737 @@
+# ----------------------------------------------------------------------------
+# bawosc_layout.py: core and bias layout from the kit's PCells
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402,F401  (the PCell library needs it loaded first)
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# ----------------------------------------------------------------------------
+# Drawn sizes
+# ----------------------------------------------------------------------------
+
+CORE = {
+    "pmos_finger_w":  2.33,    # MP1, MP2: 6 fingers each, 14 um
+    "pmos_fingers":   6,
+    "nmos_finger_w":  1.5,     # MN1, MN2: 4 fingers each, 6 um
+    "nmos_fingers":   4,
+    "tail_finger_w":  2.0,     # bias unit, w=2u l=1u
+    "tail_l":         1.0,
+    "tail_rows":      5,       # 15 fingers a row: 5 nominal, 10 boost
+    "cp_side":        8.0,     # CP1, CP2 cap_cmim
+    "cn_side":        6.0,     # CN1, CN2 cap_cmim
+    "rp_l":           5.0,     # RP1, RP2 rppd w=0.5u
+    "rn_l":           10.0,    # RN1, RN2 rppd w=0.5u
+    "rc_l":           16.0,    # RC1, RC2 rhigh w=0.5u
+    "r_w":            0.5,
+}
+
+BIAS = {
+    "logic_n_w":      0.3,     # inverter NMOS
+    "logic_n2_w":     0.6,     # NAND NMOS
+    "logic_p_w":      0.6,     # logic PMOS, l=0.5u
+    "logic_p_l":      0.5,
+    "sref_w":         6.0,     # IREF series switches
+    "unit_w":         2.0,     # VT diode and dummies, l=1u
+    "unit_l":         1.0,
+    "off_w":          0.5,     # pull-downs and PG pull-up
+    "tg_w":           2.0,     # boost switch
+    "mref_w":         1.0,     # replica reference and footer
+    "mirror_w":       2.0,     # PMOS mirror, l=1u
+    "rpl_w":          0.5,     # replica pair device
+    "rt_l":           22.0,    # RT rhigh w=0.5u
+    "cvbn_side":      10.0,    # CVBN cap_cmim
+}
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+ACTIV, POLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT_DATATYPE = 25
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    """One top cell, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pcells = {}
+        self.contacts = set()
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, metal, text, x, y):
+        index = self.layout.layer(METAL[metal][0], TEXT_DATATYPE)
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def pcell(self, name, params, x, y, rotation=db.DTrans.R0):
+        """Place one kit PCell with its origin at (x, y)."""
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        trans = db.DTrans(rotation, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(self.pcells[key].cell_index(), trans))
+        return self.pcells[key]
+
+    # vias and contacts
+
+    def cut(self, layer, x, y, size):
+        if layer == CONT:
+            # Tap strips overlap at ring corners, and two contacts that
+            # overlap there would read as a contact bar.
+            key = (round(x / GRID), round(y / GRID))
+            near = 0.34 / GRID
+            if key not in self.contacts and any(abs(key[0] - other[0]) < near and abs(key[1] - other[1]) < near
+                                                for other in self.contacts):
+                return
+            self.contacts.add(key)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, low, high, x, y, w=0.3, h=0.3):
+        """Stack from Metal low to Metal high at (x, y), with pads of w by h."""
+        for metal in range(low, high):
+            self.cut(VIA[metal], x, y, 0.19)
+        for metal in range(low, high + 1):
+            pad_w, pad_h = (w, h) if metal == 1 or w * h >= 0.144 else (max(w, 0.4), max(h, 0.4))
+            self.box(METAL[metal], x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+
+    def via_array(self, metal, x1, y1, x2, y2, pitch=0.5):
+        """Via from Metal metal to the one above over a rectangle both metals cover."""
+        columns = max(1, int((x2 - x1 - 0.19 - 0.1) / pitch) + 1)
+        rows = max(1, int((y2 - y1 - 0.19 - 0.1) / pitch) + 1)
+        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.cut(VIA[metal], x0 + column * pitch, y0 + row * pitch, 0.19)
+
+    def poly_contact(self, x, y, m1_w=0.29, m1_h=0.32):
+        """Poly pad 0.3 um square with one contact and a Metal1 pad."""
+        self.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.cut(CONT, x, y, 0.16)
+        self.box(METAL[1], x - m1_w / 2, y - m1_h / 2, x + m1_w / 2, y + m1_h / 2)
+
+    def contact_row(self, x1, y1, x2, y2):
+        """Contacts along a strip of Activ or poly, 0.36 um apart."""
+        length = max(x2 - x1, y2 - y1)
+        count = max(1, int((length - 0.16 - 0.2) / 0.36) + 1)
+        for index in range(count):
+            offset = (index - (count - 1) / 2) * 0.36
+            if x2 - x1 >= y2 - y1:
+                self.cut(CONT, (x1 + x2) / 2 + offset, (y1 + y2) / 2, 0.16)
+            else:
+                self.cut(CONT, (x1 + x2) / 2, (y1 + y2) / 2 + offset, 0.16)
+
+    # substrate and well ties
+
+    def tap_strip(self, x1, y1, x2, y2, p_type):
+        self.box(ACTIV, x1, y1, x2, y2)
+        if p_type:
+            self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.box(METAL[1], x1, y1, x2, y2)
+        self.contact_row(x1, y1, x2, y2)
+
+    def ring(self, x1, y1, x2, y2, width, p_type, sides="lrbt"):
+        """Tap ring whose inner edge is the rectangle given."""
+        if "b" in sides:
+            self.tap_strip(x1 - width, y1 - width, x2 + width, y1, p_type)
+        if "t" in sides:
+            self.tap_strip(x1 - width, y2, x2 + width, y2 + width, p_type)
+        if "l" in sides:
+            self.tap_strip(x1 - width, y1 - width, x1, y2 + width, p_type)
+        if "r" in sides:
+            self.tap_strip(x2, y1 - width, x2 + width, y2 + width, p_type)
+
+
+# ----------------------------------------------------------------------------
+# MOS rows
+# ----------------------------------------------------------------------------
+
+def finger_pitch(length):
+    return length + 0.38
+
+
+def gate_left(x0, length, index):
+    return x0 + 0.34 + index * finger_pitch(length)
+
+
+def strip_center(x0, length, index):
+    return x0 + index * finger_pitch(length) + 0.15
+
+
+def row_width(length, fingers):
+    return 0.68 + fingers * length + (fingers - 1) * 0.38
+
+
+def mos_row(drawing, kind, x0, y0, finger_w, length, fingers):
+    """One multi-finger PCell with its Activ from (x0, y0)."""
+    params = {"w": f"{finger_w * fingers:.4f}u", "l": f"{length:g}u", "ng": str(fingers)}
+    drawing.pcell(kind, params, x0, y0)
+    return row_width(length, fingers)
+
+
+def strip_via(drawing, x, y, height=0.29):
+    """Via1 on a 0.16 um source or drain strip."""
+    drawing.box(METAL[1], x - 0.105, y - height / 2, x + 0.105, y + height / 2)
+    drawing.cut(VIA[1], x, y, 0.19)
+
+
+def thin_gate_contact(drawing, x_gate, length, y_edge, direction):
+    """Contact on a short finger beyond the Activ edge at y_edge (direction +1 above, -1 below)."""
+    center = y_edge + direction * 0.38
+    drawing.box(POLY, x_gate, y_edge, x_gate + length, center + direction * 0.15)
+    drawing.poly_contact(x_gate + length / 2, center)
+    return center
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+def draw_core(layout):
+    """bawosc_core, mirror-symmetric about x = 0."""
+    d = Drawing(layout, "bawosc_core")
+    s = CORE
+
+    # tail array
+    # Seven rows of 17 fingers: a dummy finger at each end of every row and a
+    # dummy row above and below. Rows alternate in mirror image, so the gap
+    # between two rows holds the gate contacts of one group only.
+    tail_l = s["tail_l"]
+    tail_w = s["tail_finger_w"]
+    row_fingers = 17
+    tail_width = row_width(tail_l, row_fingers)
+    tx0 = -tail_width / 2
+    inner_gap, outer_gap = 0.8, 1.0
+    rows = s["tail_rows"]
+    row_y = [0.0]
+    row_y.append(tail_w + outer_gap)
+    for _ in range(rows - 1):
+        row_y.append(row_y[-1] + tail_w + inner_gap)
+    row_y.append(row_y[-1] + tail_w + outer_gap)
+    for y in row_y:
+        mos_row(d, "nmos", tx0, y, tail_w, tail_l, row_fingers)
+    nominal = {1, 4, 7, 10, 13}
+    tail_top = row_y[-1] + tail_w
+
+    ring_gap, ring_w = 0.6, 0.6
+    tail_ring = (tx0 - ring_gap, -ring_gap - 0.4, -tx0 + ring_gap, tail_top + ring_gap + 0.4)
+    d.ring(*tail_ring, ring_w, p_type=True)
+
+    # dummy rows: gates and diffusions all on the ring
+    for y, direction in ((row_y[0], -1), (row_y[-1] + tail_w, +1)):
+        for index in range(row_fingers):
+            x = gate_left(tx0, tail_l, index)
+            d.box(POLY, x, y, x + tail_l, y + direction * 0.55)
+            for offset in (0.33, 0.67):
+                d.cut(CONT, x + offset * tail_l, y + direction * 0.4, 0.16)
+        for index in range(row_fingers + 1):
+            xs = strip_center(tx0, tail_l, index)
+            d.box(METAL[1], xs - 0.08, y, xs + 0.08, y + direction * 0.3)
+        edge = tail_ring[1] if direction < 0 else tail_ring[3]
+        d.box(METAL[1], tail_ring[0], y + direction * 0.23, tail_ring[2], edge)
+
+    # active rows: gate contacts in the gaps, sources and drains on Metal2
+    gate_lines = {"VT": [], "VTB": []}
+    sd_lines = {"VSS": [], "TAIL": []}
+    for k in range(rows):
+        y = row_y[k + 1]
+        nominal_up = k % 2 == 0
+        for index in range(row_fingers):
+            x = gate_left(tx0, tail_l, index)
+            dummy = index in (0, row_fingers - 1)
+            is_nominal = (index - 1) in nominal
+            for direction in (+1, -1):
+                up = direction > 0
+                group_here = "VT" if up == nominal_up else "VTB"
+                if not dummy and group_here != ("VT" if is_nominal else "VTB"):
+                    continue
+                edge = y + tail_w if up else y
+                last = (k == rows - 1 and up) or (k == 0 and not up)
+                gap = outer_gap if last else inner_gap
+                reach = 0.55 if last else gap
+                d.box(POLY, x, edge, x + tail_l, edge + direction * reach)
+                center = edge + direction * 0.4
+                for offset in (0.33, 0.67):
+                    d.cut(CONT, x + offset * tail_l, center, 0.16)
+                d.box(METAL[1], x + 0.2, center - 0.16, x + 0.8, center + 0.16)
+                if dummy and index == 0:
+                    d.box(METAL[1], x + 0.5, center - 0.16, tail_ring[0], center + 0.16)
+                elif dummy:
+                    # The last diffusion is TAIL, so this dummy is tied to
+                    # TAIL on all three terminals.
+                    xs = strip_center(tx0, tail_l, row_fingers)
+                    d.box(METAL[1], x + 0.5, center - 0.16, xs + 0.08, center + 0.16)
+                    d.box(METAL[1], xs - 0.08, edge, xs + 0.08, center)
+                else:
+                    d.cut(VIA[1], x + 0.5, center, 0.19)
+        # gate lines in the gap above and below
+        for up in (True, False):
+            edge = y + tail_w if up else y
+            center = round(edge + (0.4 if up else -0.4), 3)
+            group = "VT" if up == nominal_up else "VTB"
+            if center not in gate_lines[group]:
+                gate_lines[group].append(center)
+        # sources and drains
+        for index in range(row_fingers + 1):
+            xs = strip_center(tx0, tail_l, index)
+            net = "VSS" if (index % 2 == 1 or index == 0) and index != row_fingers else "TAIL"
+            strip_via(d, xs, y + (0.45 if net == "VSS" else 1.55))
+        sd_lines["VSS"].append(y + 0.45)
+        sd_lines["TAIL"].append(y + 1.55)
+    line_x = (tx0 + 0.05, -tx0 - 0.05)
+    for centers in gate_lines.values():
+        for center in centers:
+            d.box(METAL[2], line_x[0], center - 0.15, line_x[1], center + 0.15)
+    for centers in sd_lines.values():
+        for center in centers:
+            d.box(METAL[2], line_x[0], center - 0.3, line_x[1], center + 0.3)
+
+    # straps over the array
+    strap = {"VT": (-1.0, 0.6), "VTB": (1.0, 0.6), "TAIL": (3.3, 0.8), "VSS": (8.0, 0.8)}
+    bottom_edge = tail_ring[1] - ring_w - 0.1
+    pair_y = tail_ring[3] + ring_w + 0.4
+    for net, (x, width) in strap.items():
+        for sign in ((-1, 1) if net in ("TAIL", "VSS") else (1,)):
+            xc = sign * x
+            lines = gate_lines.get(net) or sd_lines[net]
+            top = max(lines) + 0.3
+            bottom = min(lines) - 0.3
+            if net in ("VT", "VTB"):
+                bottom = bottom_edge
+            if net == "TAIL":
+                top = pair_y + 0.17 + 0.15
+            if net == "VSS":
+                bottom = tail_ring[1] - ring_w / 2 - 0.3
+                d.via(1, 3, xc, tail_ring[1] - ring_w / 2, 0.6, 0.4)
+            d.box(METAL[3], xc - width / 2, bottom, xc + width / 2, top)
+            if net == "TAIL":
+                for dx in (-0.21, 0.21):
+                    d.cut(VIA[2], xc + dx, pair_y + 0.17, 0.19)
+            for center in lines:
+                for dx in ((-0.21, 0.21) if width > 0.7 else (0.0,)):
+                    d.cut(VIA[2], xc + dx, center, 0.19)
+    d.label(3, "VT", -1.0, bottom_edge + 0.2)
+    d.label(3, "VTB", 1.0, bottom_edge + 0.2)
+    d.label(1, "VSS", 0.0, tail_ring[1] - ring_w / 2)
+
+    # NMOS pair
+    # BAAB BAAB: the shared diffusions between A and B are TAIL, so each pad
+    # gets six drain diffusions once the PMOS row is counted.
+    n_w, n_l = s["nmos_finger_w"], 0.13
+    n_fingers = 2 * s["nmos_fingers"]
+    n_width = row_width(n_l, n_fingers)
+    nx0 = -n_width / 2
+    mos_row(d, "nmos", nx0, pair_y, n_w, n_l, n_fingers)
+    n_top = pair_y + n_w
+    track = {"TAIL": pair_y + 0.17, "XP": pair_y + 0.75, "XN": pair_y + n_w - 0.17}
+    g1, g2 = n_top + 0.38, n_top + 0.98
+    for index in range(n_fingers + 1):
+        net = "TAIL" if index % 2 else ("XN" if index % 4 == 0 else "XP")
+        strip_via(d, strip_center(nx0, n_l, index), track[net])
+    for index in range(n_fingers):
+        x = gate_left(nx0, n_l, index)
+        center = thin_gate_contact(d, x, n_l, n_top, +1)
+        if index % 4 in (1, 2):
+            d.cut(VIA[1], x + n_l / 2, g1, 0.19)
+        else:
+            d.box(METAL[1], x + n_l / 2 - 0.145, center, x + n_l / 2 + 0.145, g2 + 0.2)
+            d.cut(VIA[1], x + n_l / 2, g2, 0.19)
+    island = row_width(n_l, 1)
+    pair_ring = (-4.0, tail_ring[3] + ring_w, 4.0, n_top + 1.9)
+    for sign in (-1, 1):
+        x0 = sign * (n_width / 2 + 0.3) - (island if sign < 0 else 0)
+        mos_row(d, "nmos", x0, pair_y, n_w, n_l, 1)
+        x = gate_left(x0, n_l, 0)
+        center = thin_gate_contact(d, x, n_l, n_top, +1)
+        for index in (0, 1):
+            xs = strip_center(x0, n_l, index)
+            d.box(METAL[1], xs - 0.08, n_top, xs + 0.08, center)
+        outer = pair_ring[0] if sign < 0 else pair_ring[2]
+        inner = x0 + island - 0.07 if sign < 0 else x0 + 0.07
+        d.box(METAL[1], outer, center - 0.16, inner, center + 0.16)
+    d.ring(*pair_ring, ring_w, p_type=True, sides="lrt")
+    d.box(METAL[2], -3.7, track["TAIL"] - 0.17, 3.7, track["TAIL"] + 0.17)
+    bus_x = 15.1
+    d.box(METAL[2], -bus_x - 0.3, track["XP"] - 0.17, nx0 + 3.4, track["XP"] + 0.17)
+    d.box(METAL[2], nx0 - 0.05, track["XN"] - 0.17, bus_x + 0.3, track["XN"] + 0.17)
+    landing_n = 4.88
+    d.box(METAL[2], -1.9, g1 - 0.15, landing_n + 0.31, g1 + 0.15)
+    d.box(METAL[2], -landing_n - 0.31, g2 - 0.15, 1.9, g2 + 0.15)
+    d.via(2, 4, -bus_x, track["XP"], 0.5, 0.34)
+    d.via(2, 4, bus_x, track["XN"], 0.5, 0.34)
+
+    # PMOS pair
+    # ABBA ABBA ABBA, sources on the ntap ring above, gates contacted below.
+    p_w, p_l = s["pmos_finger_w"], 0.13
+    p_fingers = 2 * s["pmos_fingers"]
+    p_width = row_width(p_l, p_fingers)
+    px0 = -p_width / 2
+    resistor_y = pair_ring[3] + ring_w + 1.6
+    rp_y = resistor_y + s["rn_l"] + 1.6
+    rp_top = rp_y + s["rp_l"]
+    py0 = rp_top + 3.5
+    mos_row(d, "pmos", px0, py0, p_w, p_l, p_fingers)
+    p_top = py0 + p_w
+    nwell_ring = (-5.0, py0 - 1.6, 5.0, p_top + 0.6)
+    d.ring(*nwell_ring, ring_w, p_type=False)
+    d.box(NWELL, nwell_ring[0] - ring_w - 0.24, nwell_ring[1] - ring_w - 0.24,
+          nwell_ring[2] + ring_w + 0.24, nwell_ring[3] + ring_w + 0.24)
+    ptrack = {"XP": py0 + 0.4, "XN": py0 + 1.9}
+    pg1, pg2 = py0 - 0.38, py0 - 0.98
+    for index in range(p_fingers + 1):
+        xs = strip_center(px0, p_l, index)
+        if index % 2:
+            d.box(METAL[1], xs - 0.08, p_top, xs + 0.08, nwell_ring[3])
+        else:
+            strip_via(d, xs, ptrack["XP" if index % 4 == 0 else "XN"])
+    for index in range(p_fingers):
+        x = gate_left(px0, p_l, index)
+        center = thin_gate_contact(d, x, p_l, py0, -1)
+        if index % 4 in (0, 3):
+            d.cut(VIA[1], x + p_l / 2, pg1, 0.19)
+        else:
+            d.box(METAL[1], x + p_l / 2 - 0.145, pg2 - 0.2, x + p_l / 2 + 0.145, center)
+            d.cut(VIA[1], x + p_l / 2, pg2, 0.19)
+    for sign in (-1, 1):
+        x0 = sign * (p_width / 2 + 0.3) - (island if sign < 0 else 0)
+        mos_row(d, "pmos", x0, py0, p_w, p_l, 1)
+        x = gate_left(x0, p_l, 0)
+        center = thin_gate_contact(d, x, p_l, py0, -1)
+        d.box(METAL[1], x + p_l / 2 - 0.145, nwell_ring[1], x + p_l / 2 + 0.145, center)
+        for index in (0, 1):
+            xs = strip_center(x0, p_l, index)
+            d.box(METAL[1], xs - 0.08, p_top, xs + 0.08, nwell_ring[3])
+    d.box(METAL[2], -bus_x - 0.3, ptrack["XP"] - 0.3, px0 + p_width + 0.1, ptrack["XP"] + 0.3)
+    d.box(METAL[2], px0 + 0.05, ptrack["XN"] - 0.3, bus_x + 0.3, ptrack["XN"] + 0.3)
+    landing_p = 5.9
+    d.box(METAL[2], -3.0, pg1 - 0.15, landing_p + 0.31, pg1 + 0.15)
+    d.box(METAL[2], -landing_p - 0.31, pg2 - 0.15, 3.0, pg2 + 0.15)
+    d.via(2, 4, -bus_x, ptrack["XP"], 0.5, 0.6)
+    d.via(2, 4, bus_x, ptrack["XN"], 0.5, 0.6)
+    d.label(1, "VDD", 0.0, nwell_ring[3] + ring_w / 2)
+
+    # coupling capacitors
+    # The top plate is on the gate, so the bottom plate's substrate
+    # capacitance loads the pad instead of the divider.
+    left_edge = -15.7
+    cn_center, cp_center = (pair_y + n_top + 2.0) / 2, (pg2 + pg1) / 2 + 0.3
+    caps = []
+    for side, center, landing, g_left, g_right in (
+            (s["cn_side"], cn_center, landing_n, g2, g1),
+            (s["cp_side"], cp_center, landing_p, pg2, pg1)):
+        for sign, gate_y in ((-1, g_left), (1, g_right)):
+            mim_x = (left_edge + 0.6) if sign < 0 else (-left_edge - 0.6 - side)
+            mim_y = center - side / 2
+            d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim_x, mim_y)
+            caps.append((mim_x, mim_y, side))
+            inner = mim_x + side - 0.5 if sign < 0 else mim_x + 0.5
+            reach = sign * (landing - 0.82)
+            d.box(METAL[6], inner, gate_y - 0.82, reach, gate_y + 0.82)
+            x = sign * landing
+            d.cut(VIA[5], x, gate_y, 0.42)
+            d.box(METAL[5], x - 0.31, gate_y - 0.31, x + 0.31, gate_y + 0.31)
+            d.via(2, 5, x, gate_y, 0.31 * 2, 0.34)
+
+    # pad buses on Metal4 under the bottom plates
+    bus_bottom = cn_center - s["cn_side"] / 2 - 0.6
+    bus_top = cp_center + s["cp_side"] / 2 + 0.6
+    for sign, name in ((-1, "XP"), (1, "XN")):
+        x1, x2 = sorted((sign * -left_edge, sign * (-left_edge - 1.2)))
+        d.box(METAL[4], x1, bus_bottom, x2, bus_top)
+        for mim_x, mim_y, side in caps:
+            if (mim_x < 0) == (sign < 0):
+                d.via_array(4, x1, mim_y - 0.4, x2, mim_y + side + 0.4)
+        d.label(4, name, (x1 + x2) / 2, (bus_bottom + bus_top) / 2)
+
+    # resistors
+    # Each pair is mirrored about the axis. RN take the gate end next to the
+    # NMOS pair and RP next to the PMOS pair.
+    r_w = s["r_w"]
+    columns = {"RC": 0.425, "RN": 2.025, "RP": 2.875, "DUMMY": 3.725}
+    for sign in (-1, 1):
+        for name, x in columns.items():
+            xc = sign * x
+            kind = "rhigh" if name == "RC" else "rppd"
+            length = {"RC": s["rc_l"], "RN": s["rn_l"]}.get(name, s["rp_l"])
+            y0 = rp_y if name in ("RP", "DUMMY") else resistor_y
+            d.pcell(kind, {"w": f"{r_w:g}u", "l": f"{length:g}u", "b": "0"}, xc - r_w / 2, y0)
+    low = resistor_y - 0.28
+    rp_low, rp_high = rp_y - 0.28, rp_top + 0.28
+    rn_high = resistor_y + s["rn_l"] + 0.28
+    rc_high = resistor_y + s["rc_l"] + 0.28
+    for sign, pad, gate_n, gate_p in ((-1, "XP", g2, pg2), (1, "XN", g1, pg1)):
+        rc, rn, rp, dummy = (sign * columns[name] for name in ("RC", "RN", "RP", "DUMMY"))
+        # pad end of RC
+        d.cut(VIA[1], rc, low, 0.19)
+        x1, x2 = sorted((rc + sign * -0.15, sign * (bus_x + 0.3)))
+        d.box(METAL[2], x1, low - 0.15, x2, low + 0.15)
+        d.via(2, 4, sign * bus_x, low, 0.5, 0.3)
+        # gate end of RN, down to its NMOS gate line
+        d.box(METAL[1], rn - 0.145, low - 0.87, rn + 0.145, low)
+        d.via(1, 3, rn, low - 0.72, 0.3, 0.3)
+        d.box(METAL[3], rn - 0.15, gate_n - 0.15, rn + 0.15, low - 0.57)
+        d.cut(VIA[2], rn, gate_n, 0.19)
+        # gate end of RP, up to its PMOS gate line
+        d.via(1, 3, rp, rp_high, 0.3, 0.3)
+        d.box(METAL[3], rp - 0.15, rp_high, rp + 0.15, gate_p + 0.15)
+        d.cut(VIA[2], rp, gate_p, 0.19)
+        # CM: RC top to RP bottom through the free column above RN
+        d.cut(VIA[1], rc, rc_high, 0.19)
+        d.via(2, 3, rn, rc_high, 0.3, 0.3)
+        d.box(METAL[3], rn - 0.15, rp_low - 0.15, rn + 0.15, rc_high + 0.15)
+        d.via(2, 3, rn, rp_low, 0.3, 0.3)
+        d.cut(VIA[1], rp, rp_low, 0.19)
+        x1, x2 = sorted((rp, rn))
+        d.box(METAL[2], x1 - 0.15, rp_low - 0.15, x2 + 0.15, rp_low + 0.15)
+        # VBN end of RN
+        d.cut(VIA[1], rn, rn_high, 0.19)
+        # dummy: both ends on the ntap ring
+        x1, x2 = sorted((dummy + sign * 0.25, dummy + sign * 0.55))
+        d.box(METAL[1], x1, rp_low - 0.15, x2, nwell_ring[1] - ring_w + 0.01)
+        d.box(METAL[1], min(x1, dummy), rp_low - 0.15, max(x2, dummy), rp_low + 0.15)
+        d.box(METAL[1], min(x1, dummy), rp_high - 0.15, max(x2, dummy), nwell_ring[1] - ring_w + 0.01)
+    d.box(METAL[2], -columns["RC"] - 0.15, rc_high - 0.15, columns["RC"] + 0.15, rc_high + 0.15)
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * columns["RC"], sign * columns["RN"]))
+        d.box(METAL[2], x1 - 0.15, rc_high - 0.15, x2 + 0.15, rc_high + 0.15)
+    d.box(METAL[2], -columns["RN"] - 0.15, rn_high - 0.15, columns["RN"] + 0.15, rn_high + 0.15)
+    d.via(2, 4, 0.0, rn_high, 0.6, 0.3)
+    d.box(METAL[4], -0.3, bottom_edge, 0.3, rn_high + 0.15)
+    d.label(4, "VBN", 0.0, bottom_edge + 0.2)
+    return d.cell
+
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+# Each group is one PCell: (name, finger w, l, diffusion nets, gate nets).
+# Sources on VSS run to the ptap ring and sources on VDD to the ntap ring;
+# every other terminal climbs to its own Metal3 track in the channel.
+
+def bias_groups(s):
+    unit_w, unit_l = s["unit_w"], s["unit_l"]
+    nmos = [
+        # VT diode with a dummy on each side; the left one is all VT
+        ("diode",  unit_w, unit_l, ["VT", "VT", "VSS", "VSS"], ["VT", "VT", "VSS"]),
+        ("mref",   s["mref_w"], unit_l, ["MREF", "PG"], ["VT"]),
+        ("mfoot",  s["mref_w"], 0.13, ["VSS", "MREF"], ["EN"]),
+        # XSREF1 and XSREF2, three 2 um fingers each on a shared SREF
+        ("sref",   s["sref_w"] / 3, 0.13, ["IREF", "SREF", "IREF", "SREF", "VT", "SREF", "VT"], ["EN"] * 6),
+        ("vtoff",  s["off_w"], 0.13, ["VSS", "VT"], ["ENB"]),
+        ("tgn",    s["tg_w"], 0.13, ["VT", "VTB"], ["ON"]),
+        ("vtboff", s["off_w"], 0.13, ["VSS", "VTB"], ["ONB"]),
+        ("rpl",    s["rpl_w"], 0.13, ["RT", "VBN"], ["VBN"]),
+        ("vbnoff", s["off_w"], 0.13, ["VSS", "VBN"], ["ENB"]),
+        ("ien",    s["logic_n_w"], 0.13, ["VSS", "ENB"], ["EN"]),
+        ("nan2",   s["logic_n2_w"], 0.13, ["VSS", "NAS"], ["BOOST"]),
+        ("nan1",   s["logic_n2_w"], 0.13, ["NAS", "ONB"], ["EN"]),
+        ("ion",    s["logic_n_w"], 0.13, ["VSS", "ON"], ["ONB"]),
+    ]
+    mirror_finger = s["mirror_w"] / 2
+    pmos = [
+        # XPDIO and XPOUT as ABBA, two 1 um fingers each, dummies on PG
+        ("mirror", mirror_finger, unit_l, ["PG", "PG", "VDD", "VBN", "VDD", "PG", "PG"], ["PG"] * 6),
+        ("pgoff",  s["off_w"], 0.13, ["VDD", "PG"], ["EN"]),
+        ("tgp",    s["tg_w"], 0.13, ["VT", "VTB"], ["ONB"]),
+        ("iep",    s["logic_p_w"], s["logic_p_l"], ["VDD", "ENB"], ["EN"]),
+        ("nap1",   s["logic_p_w"], s["logic_p_l"], ["VDD", "ONB"], ["EN"]),
+        ("nap2",   s["logic_p_w"], s["logic_p_l"], ["VDD", "ONB"], ["BOOST"]),
+        ("iop",    s["logic_p_w"], s["logic_p_l"], ["VDD", "ON"], ["ONB"]),
+    ]
+    return nmos, pmos
+
+
+TRACKS = ["IREF", "EN", "BOOST", "ENB", "NAS", "ONB", "ON", "SREF", "MREF", "PG", "RT", "VT", "VTB", "VBN"]
+TRACK_PITCH = 0.55
+
+
+def gate_pad(d, x_gate, length, y_edge, direction):
+    """Gate contact 0.42 um beyond the Activ edge."""
+    center = y_edge + direction * 0.42
+    d.box(POLY, x_gate, y_edge, x_gate + length, center + direction * 0.15)
+    d.poly_contact(x_gate + length / 2, center)
+    return center
+
+
+def draw_bias(layout):
+    """bawosc_bias: NMOS row, Metal3 channel, PMOS row, RT below, CVBN beside."""
+    d = Drawing(layout, "bawosc_bias")
+    s = BIAS
+    nmos, pmos = bias_groups(s)
+    group_gap = 1.0
+    ring_w = 0.6
+
+    channel_y = 4.4
+    track_y = {net: channel_y + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    py0 = track_y[TRACKS[-1]] + 2.15
+    verticals = []
+
+    def climb(x, y_from, net, pmos_side):
+        """Vertical from a pickup to the track of net, Metal2 below the channel and Metal4 above."""
+        y_to = track_y[net]
+        if pmos_side:
+            d.box(METAL[4], x - 0.11, y_to - 0.2, x + 0.11, y_from + 0.33)
+            d.cut(VIA[3], x, y_to, 0.19)
+            d.box(METAL[4], x - 0.11, y_to - 0.2, x + 0.11, y_to + 0.2)
+        else:
+            d.box(METAL[2], x - 0.11, y_from - 0.33, x + 0.11, y_to + 0.2)
+            d.cut(VIA[2], x, y_to, 0.19)
+        verticals.append((pmos_side, x, net))
+
+    def pickup(x, y, pmos_side):
+        """Via1 on a strip, and up to Metal4 on the PMOS side."""
+        strip_via(d, x, y, 0.45)
+        if pmos_side:
+            for metal in (2, 3):
+                d.box(METAL[metal], x - 0.11, y - 0.33, x + 0.11, y + 0.33)
+            d.cut(VIA[2], x, y, 0.19)
+            d.cut(VIA[3], x, y, 0.19)
+
+    def place(groups, kind, y0, pmos_side, supply, ring_edge):
+        x = 0.0
+        ends = []
+        direction = -1 if pmos_side else 1
+        for name, finger_w, length, diffusions, gates in groups:
+            fingers = len(gates)
+            width = mos_row(d, kind, x, y0, finger_w, length, fingers)
+            top = y0 + finger_w
+            gate_edge = y0 if pmos_side else top
+            centers = [gate_pad(d, gate_left(x, length, index), length, gate_edge, direction)
+                       for index in range(fingers)]
+            center = centers[0]
+
+            # gates: one bar for each run of equal nets, climbing left of the group
+            first_net = gates[0]
+            run_end = max(index for index, net in enumerate(gates) if net == first_net and
+                          all(gates[k] == first_net for k in range(index + 1)))
+            right = gate_left(x, length, run_end) + length / 2 + 0.145
+            column = x - 0.5
+            d.box(METAL[1], column - 0.11, center - 0.16, right, center + 0.16)
+            d.cut(VIA[1], column, center, 0.19)
+            if pmos_side:
+                for metal in (2, 3):
+                    d.box(METAL[metal], column - 0.11, center - 0.33, column + 0.11, center + 0.33)
+                d.cut(VIA[2], column, center, 0.19)
+                d.cut(VIA[3], column, center, 0.19)
+            climb(column, center, first_net, pmos_side)
+            for index in range(run_end + 1, fingers):
+                # only the diode's outer dummy is left, tied to its VSS diffusion
+                xs = strip_center(x, length, index + 1)
+                xg = gate_left(x, length, index) + length / 2
+                d.box(METAL[1], xg - 0.145, centers[index] - 0.16, xs + 0.08, centers[index] + 0.16)
+                d.box(METAL[1], xs - 0.08, top, xs + 0.08, centers[index])
+
+            # diffusions
+            for index, net in enumerate(diffusions):
+                xs = strip_center(x, length, index)
+                if net == supply:
+                    far = ring_edge
+                    d.box(METAL[1], xs - 0.08, y0 if not pmos_side else top, xs + 0.08, far)
+                else:
+                    y_pick = y0 + finger_w / 2
+                    pickup(xs, y_pick, pmos_side)
+                    climb(xs, y_pick, net, pmos_side)
+            ends.append((name, x, x + width))
+            x += width + group_gap
+        return x - group_gap
+
+    n_end = place(nmos, "nmos", 0.0, False, "VSS", -0.8)
+    p_end = place(pmos, "pmos", py0, True, "VDD", py0 + 2.0 + 0.8)
+
+    # Metal2 and Metal4 never meet, but two climbs on one layer must not overlap.
+    for side in (False, True):
+        columns = sorted(x for pmos_side, x, _ in verticals if pmos_side == side)
+        for left, right in zip(columns, columns[1:]):
+            if right - left < 0.43:
+                raise SystemExit(f"bias climbs at {left:.3f} and {right:.3f} are too close")
+
+    # rings
+    width = max(n_end, p_end)
+    d.ring(-1.4, -0.8, n_end + 0.8, 3.0, ring_w, p_type=True)
+    nwell_ring = (-1.4, py0 - 1.0, p_end + 0.8, py0 + 2.0 + 0.8)
+    d.ring(*nwell_ring, ring_w, p_type=False)
+    d.box(NWELL, nwell_ring[0] - ring_w - 0.24, nwell_ring[1] - ring_w - 0.24,
+          nwell_ring[2] + ring_w + 0.24, nwell_ring[3] + ring_w + 0.24)
+    d.label(1, "VSS", 0.0, -1.1)
+    d.label(1, "VDD", 0.0, nwell_ring[3] + ring_w / 2)
+
+    # RT below the ptap ring, turned to run along x
+    rt_l = s["rt_l"]
+    rt_right = n_end + 0.6
+    rt_y = -2.6
+    d.pcell("rhigh", {"w": "0.5u", "l": f"{rt_l:g}u", "b": "0"}, rt_right, rt_y, db.DTrans.R90)
+    vss_end = rt_right - rt_l - 0.28
+    rt_end = rt_right + 0.28
+    d.box(METAL[1], vss_end - 0.15, rt_y + 0.25, vss_end + 0.15, -1.4)
+    d.cut(VIA[1], rt_end, rt_y + 0.25, 0.19)
+    climb(rt_end, rt_y + 0.25, "RT", False)
+
+    # tracks, ports on the left
+    track_end = width + 1.2
+    for net, y in track_y.items():
+        d.box(METAL[3], -2.2, y - 0.15, track_end, y + 0.15)
+    for net in ("IREF", "EN", "BOOST", "VT", "VTB", "VBN"):
+        d.label(3, net, -2.0, track_y[net])
+
+    # VBN decoupling: top plate on VBN, bottom plate down to the ptap ring
+    side = s["cvbn_side"]
+    mim_x = track_end + 1.6
+    y = track_y["VBN"]
+    mim_y = y - side / 2
+    d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim_x, mim_y)
+    d.box(METAL[5], mim_x - 0.6, 0.5, mim_x + 0.4, mim_y)
+    landing = track_end - 0.6
+    d.box(METAL[6], landing - 0.82, y - 0.82, mim_x + 0.5, y + 0.82)
+    d.cut(VIA[5], landing, y, 0.42)
+    d.box(METAL[5], landing - 0.31, y - 0.31, landing + 0.31, y + 0.31)
+    d.via(3, 5, landing, y, 0.62, 0.3)
+    tie_x = n_end + 0.8 + ring_w / 2
+    d.box(METAL[1], tie_x - 0.3, 0.5, mim_x, 1.5)
+    d.via(1, 5, mim_x - 0.3, 1.0, 0.5, 0.8)
+    return d.cell
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def write(cell_name, draw, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    path = os.path.join(folder, f"{cell_name}.gds")
+    layout.write(path)
+    print(f"wrote {path}")
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(folder, exist_ok=True)
+    write("bawosc_core", draw_core, folder)
+    write("bawosc_bias", draw_bias, folder)
+
+
+if __name__ == "__main__":
+    main()
