@@ -537,8 +537,10 @@ def bias_groups(s):
         ("diode",  unit_w, unit_l, ["VT", "VT", "VSS", "VSS"], ["VT", "VT", "VSS"]),
         ("mref",   s["mref_w"], unit_l, ["MREF", "PG"], ["VT"]),
         ("mfoot",  s["mref_w"], 0.13, ["VSS", "MREF"], ["EN"]),
-        # XSREF1 and XSREF2, three 2 um fingers each on a shared SREF
-        ("sref",   s["sref_w"] / 3, 0.13, ["IREF", "SREF", "IREF", "SREF", "VT", "SREF", "VT"], ["EN"] * 6),
+        # XSREF1 and XSREF2 on a shared SREF. Each keeps its single 6 um
+        # finger, because three 2 um fingers conduct less at the slow corner,
+        # where this switch is barely on.
+        ("sref",   s["sref_w"], 0.13, ["IREF", "SREF", "VT"], ["EN"] * 2),
         ("vtoff",  s["off_w"], 0.13, ["VSS", "VT"], ["ENB"]),
         ("tgn",    s["tg_w"], 0.13, ["VT", "VTB"], ["ON"]),
         ("vtboff", s["off_w"], 0.13, ["VSS", "VTB"], ["ONB"]),
@@ -583,7 +585,8 @@ def draw_bias(layout):
     group_gap = 1.0
     ring_w = 0.6
 
-    channel_y = 4.4
+    n_top = max(group[1] for group in nmos)
+    channel_y = n_top + 2.4
     track_y = {net: channel_y + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
     py0 = track_y[TRACKS[-1]] + 2.15
     verticals = []
@@ -669,7 +672,7 @@ def draw_bias(layout):
 
     # rings
     width = max(n_end, p_end)
-    d.ring(-1.4, -0.8, n_end + 0.8, 3.0, ring_w, p_type=True)
+    d.ring(-1.4, -0.8, n_end + 0.8, n_top + 1.0, ring_w, p_type=True)
     nwell_ring = (-1.4, py0 - 1.0, p_end + 0.8, py0 + 2.0 + 0.8)
     d.ring(*nwell_ring, ring_w, p_type=False)
     d.box(NWELL, nwell_ring[0] - ring_w - 0.24, nwell_ring[1] - ring_w - 0.24,
