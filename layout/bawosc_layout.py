@@ -372,7 +372,11 @@ def draw_core(layout):
         d.box(METAL[1], outer, center - 0.16, inner, center + 0.16)
     d.ring(*pair_ring, ring_w, p_type=True, sides="lrt")
     d.box(METAL[2], -3.7, track["TAIL"] - 0.17, 3.7, track["TAIL"] + 0.17)
-    bus_x = 15.1
+    # The caps keep their inner edges, so a larger cap grows outward and the
+    # pad buses move with it.
+    cap_inner = {"cn": 9.1, "cp": 7.1}
+    outer = max(cap_inner["cn"] + s["cn_side"], cap_inner["cp"] + s["cp_side"]) + 0.6
+    bus_x = outer - 0.6
     d.box(METAL[2], -bus_x - 0.3, track["XP"] - 0.17, nx0 + 3.4, track["XP"] + 0.17)
     d.box(METAL[2], nx0 - 0.05, track["XN"] - 0.17, bus_x + 0.3, track["XN"] + 0.17)
     landing_n = 4.88
@@ -434,17 +438,18 @@ def draw_core(layout):
     # coupling capacitors
     # The top plate is on the gate, so the bottom plate's substrate
     # capacitance loads the pad instead of the divider.
-    left_edge = -15.7
+    left_edge = -outer
     cn_center, cp_center = (pair_y + n_top + 2.0) / 2, (pg2 + pg1) / 2 + 0.3
     caps = []
-    for side, center, landing, g_left, g_right in (
-            (s["cn_side"], cn_center, landing_n, g2, g1),
-            (s["cp_side"], cp_center, landing_p, pg2, pg1)):
+    for side, inner_x, center, landing, g_left, g_right in (
+            (s["cn_side"], cap_inner["cn"], cn_center, landing_n, g2, g1),
+            (s["cp_side"], cap_inner["cp"], cp_center, landing_p, pg2, pg1)):
         for sign, gate_y in ((-1, g_left), (1, g_right)):
-            mim_x = (left_edge + 0.6) if sign < 0 else (-left_edge - 0.6 - side)
+            mim_x = -(inner_x + side) if sign < 0 else inner_x
             mim_y = center - side / 2
             d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim_x, mim_y)
             caps.append((mim_x, mim_y, side))
+            d.box(METAL[5], sign * (inner_x + side + 0.6), mim_y - 0.6, sign * outer, mim_y + side + 0.6)
             inner = mim_x + side - 0.5 if sign < 0 else mim_x + 0.5
             reach = sign * (landing - 0.82)
             d.box(METAL[6], inner, gate_y - 0.82, reach, gate_y + 0.82)
