@@ -449,7 +449,8 @@ def draw_core(layout):
             mim_y = center - side / 2
             d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim_x, mim_y)
             caps.append((mim_x, mim_y, side))
-            d.box(METAL[5], sign * (inner_x + side + 0.6), mim_y - 0.6, sign * outer, mim_y + side + 0.6)
+            if outer > inner_x + side + 0.6:
+                d.box(METAL[5], sign * (inner_x + side + 0.6), mim_y - 0.6, sign * outer, mim_y + side + 0.6)
             inner = mim_x + side - 0.5 if sign < 0 else mim_x + 0.5
             reach = sign * (landing - 0.82)
             d.box(METAL[6], inner, gate_y - 0.82, reach, gate_y + 0.82)
