@@ -172,3 +172,46 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        switches were already cutting the sinks off, and every minimum fell
        on that last instant.
      - The window closes 2 ns before DET_EN falls (219.4 mV at slow).
+
+5 Layout
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS found one NMOS more than the schematic on TAIL
+     - Each tail row has 15 fingers, so its last diffusion is TAIL, and the
+       end dummy there had its gate on VSS. The comparison drops a dummy
+       only when drain, gate and source share one net.
+     - The last diffusion and the gate of that dummy are tied to TAIL, so
+       all three terminals are on one net.
+   * - Contact-bar errors (CntB.a, CntB.b2) at every tap ring corner
+     - Corner strips of a ring overlap, and two contact rows drawn over the
+       overlap merged into shapes that the deck reads as contact bars.
+     - A contact that would overlap one already drawn is skipped.
+   * - Metal1 area (M1.d) at the gate pads and Metal2 area at via stacks
+     - A 0.29 by 0.26 um Metal1 pad and a 0.3 um square Metal2 pad are under
+       the minimum areas (0.09 and 0.144 um2).
+     - Gate pads are 0.29 by 0.32 um, and stack pads on Metal2 and up are
+       at least 0.4 um square.
+   * - Bias tail current 204 uA at slow on the extracted bias, against
+       226 uA on the schematic
+     - The IREF switches were drawn as three 2 um fingers each. At ss,
+       1.08 V and -20 C the switch is barely on, and the narrow fingers
+       dropped 0.41 V instead of 0.14 V, starving the bench reference.
+     - Each switch keeps its single 6 um finger (226 uA at slow, extracted).
+   * - core_stability printed a residual of 0.0017 mV, which the sign-off
+       took for a figure without its unit prefix
+     - The extracted core settles to within microvolts, far below the
+       schematic estimate that first set the row.
+     - The bench lists residual_mv in as_printed.
+   * - The coupling fault no longer changed the simulated circuit
+     - Once the core has a layout key the benches simulate the extracted
+       netlist, and the patch only touched the schematic.
+     - The patch also enlarges the caps in the layout's size table, and the
+       caps grow outward from fixed inner edges so the larger ones still
+       extract cleanly. Its entry rebuilds the GDS.

@@ -345,7 +345,9 @@ def draw_core(layout):
     mos_row(d, "nmos", nx0, pair_y, n_w, n_l, n_fingers)
     n_top = pair_y + n_w
     track = {"TAIL": pair_y + 0.17, "XP": pair_y + 0.75, "XN": pair_y + n_w - 0.17}
-    g1, g2 = n_top + 0.38, n_top + 0.98
+    # The two gate lines sit 0.7 um apart, because their coupling loads each
+    # divider twice over.
+    g1, g2 = n_top + 0.38, n_top + 1.48
     for index in range(n_fingers + 1):
         net = "TAIL" if index % 2 else ("XN" if index % 4 == 0 else "XP")
         strip_via(d, strip_center(nx0, n_l, index), track[net])
@@ -358,7 +360,7 @@ def draw_core(layout):
             d.box(METAL[1], x + n_l / 2 - 0.145, center, x + n_l / 2 + 0.145, g2 + 0.2)
             d.cut(VIA[1], x + n_l / 2, g2, 0.19)
     island = row_width(n_l, 1)
-    pair_ring = (-4.0, tail_ring[3] + ring_w, 4.0, n_top + 1.9)
+    pair_ring = (-4.0, tail_ring[3] + ring_w, 4.0, n_top + 2.0)
     for sign in (-1, 1):
         x0 = sign * (n_width / 2 + 0.3) - (island if sign < 0 else 0)
         mos_row(d, "nmos", x0, pair_y, n_w, n_l, 1)
@@ -380,8 +382,10 @@ def draw_core(layout):
     d.box(METAL[2], -bus_x - 0.3, track["XP"] - 0.17, nx0 + 3.4, track["XP"] + 0.17)
     d.box(METAL[2], nx0 - 0.05, track["XN"] - 0.17, bus_x + 0.3, track["XN"] + 0.17)
     landing_n = 4.88
-    d.box(METAL[2], -1.9, g1 - 0.15, landing_n + 0.31, g1 + 0.15)
-    d.box(METAL[2], -landing_n - 0.31, g2 - 0.15, 1.9, g2 + 0.15)
+    first_a = gate_left(nx0, n_l, 1) + n_l / 2
+    last_b = gate_left(nx0, n_l, n_fingers - 1) + n_l / 2
+    d.box(METAL[2], first_a - 0.2, g1 - 0.15, landing_n + 0.31, g1 + 0.15)
+    d.box(METAL[2], -landing_n - 0.31, g2 - 0.15, last_b + 0.2, g2 + 0.15)
     d.via(2, 4, -bus_x, track["XP"], 0.5, 0.34)
     d.via(2, 4, bus_x, track["XN"], 0.5, 0.34)
 
@@ -394,15 +398,15 @@ def draw_core(layout):
     resistor_y = pair_ring[3] + ring_w + 1.6
     rp_y = resistor_y + s["rn_l"] + 1.6
     rp_top = rp_y + s["rp_l"]
-    py0 = rp_top + 3.5
+    py0 = rp_top + 4.0
     mos_row(d, "pmos", px0, py0, p_w, p_l, p_fingers)
     p_top = py0 + p_w
-    nwell_ring = (-5.0, py0 - 1.6, 5.0, p_top + 0.6)
+    nwell_ring = (-5.0, py0 - 2.1, 5.0, p_top + 0.6)
     d.ring(*nwell_ring, ring_w, p_type=False)
     d.box(NWELL, nwell_ring[0] - ring_w - 0.24, nwell_ring[1] - ring_w - 0.24,
           nwell_ring[2] + ring_w + 0.24, nwell_ring[3] + ring_w + 0.24)
     ptrack = {"XP": py0 + 0.4, "XN": py0 + 1.9}
-    pg1, pg2 = py0 - 0.38, py0 - 0.98
+    pg1, pg2 = py0 - 0.38, py0 - 1.48
     for index in range(p_fingers + 1):
         xs = strip_center(px0, p_l, index)
         if index % 2:
@@ -430,7 +434,8 @@ def draw_core(layout):
     d.box(METAL[2], px0 + 0.05, ptrack["XN"] - 0.3, bus_x + 0.3, ptrack["XN"] + 0.3)
     landing_p = 5.9
     d.box(METAL[2], -3.0, pg1 - 0.15, landing_p + 0.31, pg1 + 0.15)
-    d.box(METAL[2], -landing_p - 0.31, pg2 - 0.15, 3.0, pg2 + 0.15)
+    last_b = gate_left(px0, p_l, p_fingers - 2) + p_l / 2
+    d.box(METAL[2], -landing_p - 0.31, pg2 - 0.15, last_b + 0.2, pg2 + 0.15)
     d.via(2, 4, -bus_x, ptrack["XP"], 0.5, 0.6)
     d.via(2, 4, bus_x, ptrack["XN"], 0.5, 0.6)
     d.label(1, "VDD", 0.0, nwell_ring[3] + ring_w / 2)
