@@ -53,7 +53,7 @@ BIAS = {
 # Layers
 # ----------------------------------------------------------------------------
 
-ACTIV, POLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT_DATATYPE = 25
@@ -625,7 +625,6 @@ def draw_bias(layout):
 
     def place(groups, kind, y0, pmos_side, supply, ring_edge):
         x = 0.0
-        ends = []
         direction = -1 if pmos_side else 1
         for name, finger_w, length, diffusions, gates in groups:
             fingers = len(gates)
@@ -636,10 +635,11 @@ def draw_bias(layout):
                        for index in range(fingers)]
             center = centers[0]
 
-            # gates: one bar for each run of equal nets, climbing left of the group
+            # gates: one bar over the leading run of equal nets, climbing left of the group
             first_net = gates[0]
-            run_end = max(index for index, net in enumerate(gates) if net == first_net and
-                          all(gates[k] == first_net for k in range(index + 1)))
+            run_end = 0
+            while run_end + 1 < fingers and gates[run_end + 1] == first_net:
+                run_end += 1
             right = gate_left(x, length, run_end) + length / 2 + 0.145
             column = x - 0.5
             d.box(METAL[1], column - 0.11, center - 0.16, right, center + 0.16)
@@ -661,13 +661,11 @@ def draw_bias(layout):
             for index, net in enumerate(diffusions):
                 xs = strip_center(x, length, index)
                 if net == supply:
-                    far = ring_edge
-                    d.box(METAL[1], xs - 0.08, y0 if not pmos_side else top, xs + 0.08, far)
+                    d.box(METAL[1], xs - 0.08, top if pmos_side else y0, xs + 0.08, ring_edge)
                 else:
                     y_pick = y0 + finger_w / 2
                     pickup(xs, y_pick, pmos_side)
                     climb(xs, y_pick, net, pmos_side)
-            ends.append((name, x, x + width))
             x += width + group_gap
         return x - group_gap
 
