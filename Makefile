@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl wake test pytest signoff pending clean layout layout-png
+.PHONY: all rtl wake test pytest signoff pending clean layout layout-png extracted
 
 # typical wake
 all: wake
@@ -27,7 +27,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS); \
@@ -53,6 +53,14 @@ build/gds/bawosc_core.gds: layout/bawosc_layout.py
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds doc/img
+
+# Magic writes one MOS a finger, which slows a wake by more than half, so the
+# top-level benches take merged copies of the extracted core and bias.
+extracted: build/extracted/bawosc_core.merged.spice build/extracted/bawosc_bias.merged.spice
+
+build/extracted/%.merged.spice: build/gds/bawosc_core.gds cells/%.spice scripts/merge_extracted.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_extracted.py build/extracted/$*.spice $@ --schematic cells/$*.spice
 
 # ----------------------------------------------------------------------------
 # Sequencer testbench and reset test

@@ -8,6 +8,11 @@
 # every node's junction area and perimeter are shared again over the devices
 # left on it in proportion to their width, so the junction capacitance of
 # each node stays what Magic extracted. Wiring capacitors are kept as written.
+#
+# A dummy with every terminal on its bulk does nothing and is dropped. A
+# dummy shorted to another net (the tail dummies on TAIL) still loads that
+# net with its gate-to-bulk capacitance, about 4 % of G/Gcrit in the core,
+# so such dummies are merged like any other fingers and kept.
 
 import argparse
 import re
@@ -138,7 +143,7 @@ def merge(text):
     # parallel fingers, shorted dummies dropped
     groups = {}
     for record in mos:
-        if record["d"] == record["g"] == record["s"]:
+        if record["d"] == record["g"] == record["s"] == record["b"]:
             counts["dummies"] += 1
             continue
         ends = tuple(sorted((record["d"], record["s"])))
@@ -154,12 +159,6 @@ def merge(text):
     for (model, ends, gate, bulk, *_), group in groups.items():
         for node in ends:
             width_on[(model, bulk, node)] += group["w"]
-
-    lost = [key for key, (area, perimeter) in junction.items()
-            if key[2] != key[1] and area + perimeter > 0 and width_on[key] == 0]
-    if lost:
-        names = ", ".join(f"{node} ({model})" for model, _, node in lost)
-        raise NetlistError(f"junction left with no device to carry it: {names}")
 
     merged = []
     for index, (key, group) in enumerate(sorted(groups.items(), key=lambda item: item[1]["names"][0])):
@@ -188,11 +187,15 @@ def merge(text):
 # ----------------------------------------------------------------------------
 
 def mos_summary(text):
+    # shorted dummies are not in the schematic
     totals = defaultdict(float)
     count = 0
     for line in logical_lines(text):
         device = split_device(line) if line[:1] in "Xx" else None
         if device and device[2] in MOS_MODELS:
+            drain, gate, source = device[1][:3]
+            if drain == gate == source:
+                continue
             count += 1
             totals[(device[2], value(device[3]["l"]))] += value(device[3]["w"])
     return count, totals

@@ -47,25 +47,45 @@ def test_fingers_merge_in_both_orientations():
 
 
 def test_lumped_junction_is_shared_and_kept():
-    # Magic puts node A's whole area on the dummy. Dropping the dummy must
-    # leave all 10.38 pm2 of A on the two real devices, split by width.
+    # Magic puts node A's whole area on the dummy on VSS. Dropping that
+    # dummy must leave all 10.38 pm2 of A on the two real devices, split by
+    # width.
     text = HEAD + (
         "X0 A G VSS VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
         "X1 A G2 VSS VSS sg13_lv_nmos ad=0p pd=0u as=0.38p ps=2.38u w=6u l=1u\n"
-        "X2 A A A VSS sg13_lv_nmos ad=10p pd=40u as=0 ps=0 w=2u l=1u\n"
+        "X2 VSS VSS A VSS sg13_lv_nmos ad=0 pd=0 as=10p ps=40u w=2u l=1u\n"
+        "X3 VSS VSS VSS VSS sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=2u l=1u\n"
+    ) + TAIL
+    out, counts = merge_module.merge(text)
+    lines = [line for line in device_lines(out) if " G" in line]
+    assert counts["dummies"] == 1
+    areas = {}
+    for line in lines:
+        found = params(line)
+        assert line.split()[1] == "A"
+        areas[found["w"]] = found["ad"]
+    assert len(areas) == 2
+    # X2 is an off device on A, not a dummy, and keeps its own share
+    total = sum(areas.values())
+    assert areas[6e-6] == pytest.approx(3 * areas[2e-6])
+    assert total == pytest.approx(10.38e-12 * 8 / 10)
+
+
+def test_dummy_on_a_signal_net_is_kept():
+    # Dummies shorted to TAIL load it with their gate capacitance, so they
+    # stay, merged into one device; those wholly on their bulk go.
+    text = HEAD + (
+        "X0 A G VSS VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+        "X1 A A A VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+        "X2 A A A VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+        "X3 VSS VSS VSS VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=1u\n"
     ) + TAIL
     out, counts = merge_module.merge(text)
     lines = device_lines(out)
     assert counts["dummies"] == 1
     assert len(lines) == 2
-    areas = {}
-    for line in lines:
-        found = params(line)
-        drain = line.split()[1]
-        assert drain == "A"
-        areas[found["w"]] = found["ad"]
-    assert sum(areas.values()) == pytest.approx(10.38e-12)
-    assert areas[6e-6] == pytest.approx(3 * areas[2e-6])
+    kept = [params(line) for line in lines if line.split()[1:4] == ["A", "A", "A"]]
+    assert len(kept) == 1 and kept[0]["ng"] == 2 and kept[0]["w"] == pytest.approx(4e-6)
 
 
 def test_gate_groups_stay_apart():
@@ -108,9 +128,6 @@ def test_shorted_passives_dropped_others_kept():
     "X0 A G VSS VSS sg13_lv_nmos ad=0.38q pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n",
     "X0 A G VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n",
     "X0 A G VSS VSS mystery_device w=2u\n",
-    # node B is carried only by a dummy, so its junction would be lost
-    "X0 A G VSS VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
-    "X1 B B B VSS sg13_lv_nmos ad=5p pd=9u as=0 ps=0 w=2u l=1u\n",
 ])
 def test_garbled_device_fails(body):
     with pytest.raises(merge_module.NetlistError):
