@@ -88,23 +88,23 @@ logic-reset: build/rtl/seq_reset.vvp
 RECORD := $(PYTHON) scripts/record.py
 
 .PHONY: records record-lm record-r1 record-r4 record-r5 record-r8 record-r6
-record-lm: rtl
+record-lm: rtl extracted
 	$(RECORD) lm_select
 
-record-r1: rtl
+record-r1: rtl extracted
 	$(RECORD) r1_wakes
 
-record-r4: rtl
+record-r4: rtl extracted
 	$(RECORD) r4_dead_detector
 
-record-r5: rtl
+record-r5: rtl extracted
 	$(RECORD) r5_half_step
 
-record-r8: rtl
+record-r8: rtl extracted
 	$(RECORD) r8_seeds
 
-records: rtl
+records: rtl extracted
 	$(RECORD) r1_wakes r4_dead_detector r5_half_step r8_seeds
 
-record-r6: rtl
+record-r6: rtl extracted
 	$(PYTHON) scripts/cpu_time.py

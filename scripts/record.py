@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/records/records.toml"
 TARGET_GHZ = 2.53
 CORNERS = ("typ", "slow", "fast")
+CIRCUIT = "extracted core and bias (merged copies), schematic detector and buffer"
 
 
 class RecordError(Exception):
@@ -178,7 +179,7 @@ def run_records(names):
             benches.setdefault(bench, set()).update(corners)
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "rtl", "layout"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     started = time.time()
     running = {bench: start_bench(bench, sorted(corners)) for bench, corners in benches.items()}
     outputs, figures, commands = {}, {}, {}
@@ -200,7 +201,7 @@ def run_records(names):
         title, needed, judge = RECORDS[name]
         lines = [f"{name}: {title}", "",
                  f"date      {datetime.date.today().isoformat()}",
-                 f"circuit   schematic at commit {commit}{' with uncommitted changes' if dirty else ''}",
+                 f"circuit   {CIRCUIT} at commit {commit}{' with uncommitted changes' if dirty else ''}",
                  f"run time  {wall_minutes:.1f} min wall, {cpu_minutes:.1f} min CPU for all runs started together", ""]
         lines += [f"command   {commands[bench]}" for bench in needed]
         lines.append("")
