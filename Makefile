@@ -86,3 +86,11 @@ records: rtl
 
 record-r6: rtl
 	$(PYTHON) scripts/cpu_time.py
+
+# ----------------------------------------------------------------------------
+# Own layout rules on the drawn cells
+# ----------------------------------------------------------------------------
+
+.PHONY: layout-rules
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/bawosc_core.gds build/gds/bawosc_bias.gds
