@@ -60,7 +60,7 @@ logic-reset: build/rtl/seq_reset.vvp
 	vvp -n $<
 
 # ----------------------------------------------------------------------------
-# Long records, kept under doc/runs
+# Long records and crossings, kept under doc/runs
 # ----------------------------------------------------------------------------
 
 RECORD := $(PYTHON) scripts/record.py
@@ -90,6 +90,11 @@ record-r6: rtl
 # ----------------------------------------------------------------------------
 # Own layout rules on the drawn cells
 # ----------------------------------------------------------------------------
+
+# shortest bench of each block at the crossings of the ranges
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 .PHONY: layout-rules
 layout-rules: layout
