@@ -55,6 +55,9 @@ let idle_reference = -1
 let main = -1
 let replica = -1
 let reference = -1
+let start_main = -1
+let start_replica = -1
+let start_reference = -1
 meas tran drive max vdiff from=450n to=500n
 meas tran idle_main avg v(xdet.nh1) from=250n to=295n
 meas tran idle_replica avg v(xdet.nr1) from=250n to=295n
@@ -62,6 +65,11 @@ meas tran idle_reference avg v(xdet.nref1) from=250n to=295n
 meas tran main avg v(xdet.nh1) from=450n to=500n
 meas tran replica avg v(xdet.nr1) from=450n to=500n
 meas tran reference avg v(xdet.nref1) from=450n to=500n
+
+* lowest sink drain from 2 ns after DET_EN rises, before any drive
+meas tran start_main min v(xdet.nh1) from=127n to=295n
+meas tran start_replica min v(xdet.nr1) from=127n to=295n
+meas tran start_reference min v(xdet.nref1) from=127n to=295n
 
 if drive > 0
   let drive_mv = drive*1000
@@ -94,6 +102,21 @@ if main > 0
     if reference > 0
       let vds_mv = lowest*1000
       echo "vds_mv = $&vds_mv"
+    end
+  end
+end
+if start_main > 0
+  let lowest_start = start_main
+  if start_replica < lowest_start
+    let lowest_start = start_replica
+  end
+  if start_reference < lowest_start
+    let lowest_start = start_reference
+  end
+  if start_replica > 0
+    if start_reference > 0
+      let enable_vds_mv = lowest_start*1000
+      echo "enable_vds_mv = $&enable_vds_mv"
     end
   end
 end

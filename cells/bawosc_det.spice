@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 XIEP   ENB   DET_EN VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ min length, logic
-XIEN   ENB   DET_EN VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ min length, logic
+XIEN   ENB   DET_EN VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ min length, also sinks the level string, 4 mV
 
 * ----------------------------------------------------------------------------
 * Current references
@@ -34,8 +34,16 @@ XSREF2 NREF2 VT     VSS  VSS  sg13_lv_nmos w=2u    l=1u    ad=0.6p  as=0.6p  pd=
 XPLEV  LB    VPB    VDD  VDD  sg13_lv_pmos w=4u    l=1u    ad=1.2p  as=1.2p  pd=8.6u  ps=8.6u   $ unit PMOS source, about 4.7 uA
 XDLEV1 LB    LB     LC   VSS  sg13_lv_nmos w=2u    l=0.5u  ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ follower copy, same density
 XDLEV2 LB    LB     LC   VSS  sg13_lv_nmos w=2u    l=0.5u  ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ follower copy, same density
-XRLEV  LC    VSS    VSS       rppd         w=0.5u  l=117u                                        $ 0.3 V follower output
-XLEVD  LB    ENB    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ level to VSS while disabled
+XRLEV  LC    ENB    VSS       rppd         w=0.5u  l=117u                                        $ 0.3 V follower output
+
+* LB is parked at VDD while disabled. LB parked at VSS came up through
+* 4.7 uA and 200 kohm in about 90 ns, while the sinks started at once and
+* pulled HOLD and the replica to about 20 mV. From VDD the follower gates
+* fall to their level through the diodes, so every follower is on before
+* the sinks draw current. The string returns to ENB rather than VSS, so it
+* has no voltage across it while disabled. An NMOS switch under it leaked
+* 22 nA at ff and 85 C.
+XLEVU  LB    DET_EN VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ min length, no DC load
 
 * ----------------------------------------------------------------------------
 * Rectifier
@@ -75,8 +83,9 @@ XSR2   NR2   VT     VSS  VSS  sg13_lv_nmos w=2u    l=1u    ad=0.6p  as=0.6p  pd=
 
 * hold clamp
 * The follower sources are left to float while disabled, because a follower
-* held at Vgs = 0 leaks about 28 nA at ff and 85 C.
-XCLMP  HOLD  ENB    REPL VSS  sg13_lv_nmos w=1u    l=0.13u ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ equalises hold and replica while disabled
+* held at Vgs = 0 leaks about 28 nA at ff and 85 C. They float near VDD, so
+* the clamp is a PMOS.
+XCLMP  HOLD  DET_EN REPL VDD  sg13_lv_pmos w=1u    l=0.13u ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ equalises hold and replica while disabled
 
 * ----------------------------------------------------------------------------
 * Comparator
