@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 XIEP   ENB   DET_EN VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ min length, logic
-XIEN   ENB   DET_EN VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ min length, also sinks the level string, 4 mV
+XIEN   ENB   DET_EN VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ min length, also sinks the level string
 
 * ----------------------------------------------------------------------------
 * Current references

@@ -65,6 +65,22 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
    * - Bench measure failed
      - A measure on v(xp,xn) inside .control finds no vector.
      - Measure on a vector made with let.
+   * - Sinks at about 20 mV for 90 ns after DET_EN rises
+     - LB was parked at VSS and came up through the 4.7 uA level source,
+       and the follower gates followed through 200 kohm, while the sinks
+       started at once and pulled HOLD and the replica down.
+     - LB is parked at VDD while disabled and falls to its level through
+       the diodes, so the followers are on first. The det_sinks bench reads
+       the lowest sink Vds from 2 ns after DET_EN rises (269 mV at typ).
+   * - Hold and replica sinks held off until LB was up gave a DET pulse
+     - With the sinks off the hold node rectified the drive and rose above
+       the replica, and the ready level came 145 ns after DET_EN at slow.
+     - Not kept. LB is parked at VDD instead.
+   * - Standby at 100.2 nA at fast, against 100 nA, with LB parked at VDD
+     - An NMOS switch under the level string had VDD across it while
+       disabled and leaked 22 nA at ff and 85 C.
+     - The string returns to ENB, so it has no voltage across it while
+       disabled (75.3 nA).
 
 3 Buffer
 ========
