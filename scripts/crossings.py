@@ -49,6 +49,14 @@ class CrossingError(Exception):
 # Output of one signoff sim
 # ----------------------------------------------------------------------------
 
+def read_value(text):
+    # A figure printed more than once comes as its range, "low..high".
+    low, sep, high = text.partition("..")
+    if sep:
+        return (float(low), float(high))
+    return float(text)
+
+
 def read_output(text, bench, returncode):
     """Figures, row verdicts and failures from one run's output."""
     figures, rows, failures = {}, {}, []
@@ -59,7 +67,7 @@ def read_output(text, bench, returncode):
             for item in figure.group(3).split(", "):
                 name, sep, value = item.partition("=")
                 try:
-                    figures[name.strip()] = float(value)
+                    figures[name.strip()] = read_value(value)
                 except ValueError:
                     failures.append(f"unreadable figure '{item}'")
             continue

@@ -38,6 +38,14 @@ def test_garbled_figure_fails():
     assert failures == ["unreadable figure 'gratio_nom=1.8O'"]
 
 
+def test_figure_printed_twice_is_a_range():
+    text = "buffer_start slow: final=0.54176..0.5635, settle_ns=28.022\nrow buffer_startup, met on the schematic: 28 ns (at most 100) at slow\n"
+    figures, _, failures = crossings.read_output(text, "buffer_start", 0)
+    assert figures == {"final": (0.54176, 0.5635), "settle_ns": 28.022} and failures == []
+    _, _, failures = crossings.read_output(text.replace("0.5635", "O.5635"), "buffer_start", 0)
+    assert failures == ["unreadable figure 'final=0.54176..O.5635'"]
+
+
 def test_every_crossing_is_run_once_per_bench():
     commands = [crossings.command_for(crossing, bench, 0)
                 for crossing in crossings.CROSSINGS for _, bench in crossings.BENCHES]
