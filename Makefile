@@ -82,7 +82,7 @@ logic-reset: build/rtl/seq_reset.vvp
 	vvp -n $<
 
 # ----------------------------------------------------------------------------
-# Long records, kept under doc/runs
+# Long records and crossings, kept under doc/runs
 # ----------------------------------------------------------------------------
 
 RECORD := $(PYTHON) scripts/record.py
@@ -108,3 +108,16 @@ records: rtl extracted
 
 record-r6: rtl extracted
 	$(PYTHON) scripts/cpu_time.py
+
+# ----------------------------------------------------------------------------
+# Own layout rules on the drawn cells
+# ----------------------------------------------------------------------------
+
+# shortest bench of each block at the crossings of the ranges
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+.PHONY: layout-rules
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/bawosc_core.gds build/gds/bawosc_bias.gds
