@@ -1,87 +1,145 @@
-* buffer_loop: loop gain of both resistor-feedback stages
+* buffer_loop: loop gain of every resistor-feedback stage
 
+.include $ROOT/cells/bawosc_bias.spice
+.include $ROOT/cells/bawosc_core.spice
 .include $ROOT/cells/bawosc_buf.spice
+.include $ROOT/benches/bvd.spice
+.include $ROOT/benches/iref.spice
 
 * ---------------------------------------------------------------------------
-* Two buffer sides at the core's operating point, one loop cut in each
+* Buffer on the core's operating point, three loops cut on one side
 * ---------------------------------------------------------------------------
 
-* Each loop is cut between its feedback resistor and its stage input, with
-* Middlebrook's voltage and current injection at the cut, so both sides of
-* the cut keep their own loading. Side 1 has the first-stage loop open and
-* side 2 the second-stage loop; the other loop stays closed in each.
+* The bias block and the core set VT and the pad level at each corner, as in
+* the oscillator. Each loop of the XP side is cut between its feedback
+* resistor and its stage input, with Middlebrook's voltage and current
+* injection at the cut, so both sides of the cut keep their own loading.
+* Only one injection is driven in each analysis.
 Vsup    vdd    0      {vdd}
 Ven     en0    0      {vdd}
 Ren     en0    en     1k
-Vpad    pad0   0      {vdd-0.55}
-Rpad1   pad0   x1     1k
-Rpad2   pad0   x2     1k
+Vboost  boost  0      0
+Xref    iref   vdd    bench_iref
+Xbias   iref en boost vt vtb vbn vdd 0   bawosc_bias
+Xcore   xp xn vt vtb vbn vdd 0           bawosc_core
+Xres    xp xn                            bawosc_bvd
+Cwxp    xp     0      20f
+Cwxn    xn     0      20f
 
-Xfirst  x1 in1 fb1 a2 a2 en out1 vdd 0 bawosc_buf_side
-Vinj1   fb1    in1    dc 0 ac 1
+Xbb     vt en vbp enb vdd 0              bawosc_buf_bias
+Xcut    xp vbp in1 fb1 in2 fb2 in3 fb3 en enb clk  vdd 0  bawosc_buf_side
+Xside   xn vbp an1 an1 an2 an2 an3 an3 en enb clkb vdd 0  bawosc_buf_side
+Cclk    clk    0      20f
+Cclkb   clkb   0      20f
+
+Vinj1   fb1    in1    dc 0 ac 0
 Iinj1   0      in1    dc 0 ac 0
-Cload1  out1   0      20f
-
-Xsecond x2 a1 a1 in2 fb2 en out2 vdd 0 bawosc_buf_side
-Vinj2   fb2    in2    dc 0 ac 1
+Vinj2   fb2    in2    dc 0 ac 0
 Iinj2   0      in2    dc 0 ac 0
-Cload2  out2   0      20f
+Vinj3   fb3    in3    dc 0 ac 0
+Iinj3   0      in3    dc 0 ac 0
 
 * ---------------------------------------------------------------------------
-* Two injections and the worst phase margin
+* Two injections a loop and the worst phase margin
 * ---------------------------------------------------------------------------
 
 .control
 set num_threads=1
-save v(fb1) v(in1) i(vinj1) v(fb2) v(in2) i(vinj2)
+save v(fb1) v(in1) i(vinj1) v(fb2) v(in2) i(vinj2) v(fb3) v(in3) i(vinj3)
+
+* stage 1, voltage injection, then current injection
+alter vinj1 acmag = 1
 ac dec 40 1k 100g
 alter vinj1 acmag = 0
 alter iinj1 acmag = 1
+ac dec 40 1k 100g
+alter iinj1 acmag = 0
+let tv = -ac1.v(fb1)/ac1.v(in1)
+let ti = -i(vinj1)/(1 + i(vinj1))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac dcgain find loopdb at=1k
+meas ac fcross when loopdb=0 fall=1
+if length(fcross) > 0
+  meas ac phcross find loopph at=fcross
+  if length(phcross) > 0
+    let margin1 = 180 + phcross
+    let cross = fcross/1e9
+    echo "loop_dc_db_stage1 = $&dcgain"
+    echo "crossover_ghz_stage1 = $&cross"
+    echo "phase_margin_deg_stage1 = $&margin1"
+  end
+end
+
+* stage 2, voltage injection, then current injection
+alter vinj2 acmag = 1
+ac dec 40 1k 100g
 alter vinj2 acmag = 0
 alter iinj2 acmag = 1
 ac dec 40 1k 100g
-
-* first stage
-let tv = -ac1.v(fb1)/ac1.v(in1)
-let ti = -i(vinj1)/(1 + i(vinj1))
-let loop1 = (tv*ti - 1)/(tv + ti + 2)
-let loopdb1 = db(loop1)
-let loopph1 = 180/pi*cph(loop1)
-
-* second stage
-let tv = -ac1.v(fb2)/ac1.v(in2)
+alter iinj2 acmag = 0
+let tv = -ac3.v(fb2)/ac3.v(in2)
 let ti = -i(vinj2)/(1 + i(vinj2))
-let loop2 = (tv*ti - 1)/(tv + ti + 2)
-let loopdb2 = db(loop2)
-let loopph2 = 180/pi*cph(loop2)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac dcgain find loopdb at=1k
+meas ac fcross when loopdb=0 fall=1
+if length(fcross) > 0
+  meas ac phcross find loopph at=fcross
+  if length(phcross) > 0
+    let margin2 = 180 + phcross
+    let cross = fcross/1e9
+    echo "loop_dc_db_stage2 = $&dcgain"
+    echo "crossover_ghz_stage2 = $&cross"
+    echo "phase_margin_deg_stage2 = $&margin2"
+  end
+end
 
-meas ac dcgain1 find loopdb1 at=1k
-meas ac fcross1 when loopdb1=0 fall=1
-meas ac dcgain2 find loopdb2 at=1k
-meas ac fcross2 when loopdb2=0 fall=1
+* stage 3, voltage injection, then current injection
+alter vinj3 acmag = 1
+ac dec 40 1k 100g
+alter vinj3 acmag = 0
+alter iinj3 acmag = 1
+ac dec 40 1k 100g
+alter iinj3 acmag = 0
+let tv = -ac5.v(fb3)/ac5.v(in3)
+let ti = -i(vinj3)/(1 + i(vinj3))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac dcgain find loopdb at=1k
+meas ac fcross when loopdb=0 fall=1
+if length(fcross) > 0
+  meas ac phcross find loopph at=fcross
+  if length(phcross) > 0
+    let margin3 = 180 + phcross
+    let cross = fcross/1e9
+    echo "loop_dc_db_stage3 = $&dcgain"
+    echo "crossover_ghz_stage3 = $&cross"
+    echo "phase_margin_deg_stage3 = $&margin3"
+  end
+end
+
+* worst of the three, printed only when all three were found
 let found = 0
-if length(fcross1) > 0
-  meas ac phcross1 find loopph1 at=fcross1
-  let found = found + length(phcross1)
+if length(ac2.margin1) > 0
+  let found = found + 1
 end
-if length(fcross2) > 0
-  meas ac phcross2 find loopph2 at=fcross2
-  let found = found + length(phcross2)
+if length(ac4.margin2) > 0
+  let found = found + 1
 end
-if found = 2
-  let margin1 = 180 + phcross1
-  let margin2 = 180 + phcross2
-  let cross1 = fcross1/1e9
-  let cross2 = fcross2/1e9
-  echo "loop_dc_db_first = $&dcgain1"
-  echo "crossover_ghz_first = $&cross1"
-  echo "phase_margin_deg_first = $&margin1"
-  echo "loop_dc_db_second = $&dcgain2"
-  echo "crossover_ghz_second = $&cross2"
-  echo "phase_margin_deg_second = $&margin2"
-  let worst = margin1
-  if margin2 < margin1
-    let worst = margin2
+if length(ac6.margin3) > 0
+  let found = found + 1
+end
+if found = 3
+  let worst = ac2.margin1
+  if ac4.margin2 < worst
+    let worst = ac4.margin2
+  end
+  if ac6.margin3 < worst
+    let worst = ac6.margin3
   end
   echo "phase_margin_deg = $&worst"
 end

@@ -1,68 +1,95 @@
 * ----------------------------------------------------------------------------
-* bawosc_buf.spice: rail-to-rail clock buffer on XP and XN
+* bawosc_buf.spice: reference-biased clock buffer on XP and XN
 * ----------------------------------------------------------------------------
 
-.subckt bawosc_buf XP XN EN CLK CLKB VDD VSS
+.subckt bawosc_buf XP XN VT EN CLK CLKB VDD VSS
 
-* one side on each pad
-Xside1  XP  AP1  AP1  AP2  AP2  EN  CLK   VDD VSS  bawosc_buf_side
-Xside2  XN  AN1  AN1  AN2  AN2  EN  CLKB  VDD VSS  bawosc_buf_side
+Xbias  VT  EN  VBP ENB VDD VSS                          bawosc_buf_bias
+Xside1 XP  VBP AP1 AP1 AP2 AP2 AP3 AP3 EN ENB CLK  VDD VSS  bawosc_buf_side
+Xside2 XN  VBP AN1 AN1 AN2 AN2 AN3 AN3 EN ENB CLKB VDD VSS  bawosc_buf_side
 
 .ends bawosc_buf
 
-* ---------------------------------------------------------------------------
-* One side, pad to clock
-* ---------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* PMOS bias replica and enable inverter
+* ----------------------------------------------------------------------------
+* Half a bias unit on VT sinks 5 uA through a PMOS diode of the gain stages'
+* length, so every stage PMOS carries a multiple of the reference at every
+* corner, whatever Vtn + |Vtp| leaves of VDD.
+.subckt bawosc_buf_bias VT EN VBP ENB VDD VSS
+XMR    VBP   VT    RF    VSS   sg13_lv_nmos w=1u    l=1u    ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ half a bias unit, 5 uA
+XMRF   RF    EN    VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ footer, blocks the l=1u leakage while disabled
+XPR    VBP   VBP   VDD   VDD   sg13_lv_pmos w=1u    l=0.15u ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ 5 uA/um, the unit of every stage PMOS
+XPRU   VBP   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds VBP at VDD while disabled
+XCBP   VBP   VSS               cap_cmim     w=8u l=8u                                            $ 96 fF, holds VBP against the gate swing fed back through the bias resistors
 
-* FB1 and FB2 are the far ends of the feedback resistors. The cell ties each
+* enable inverter
+XIEP   ENB   EN    VDD   VDD   sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u  ps=1.8u   $ minimum, drives two switch gates
+XIEN   ENB   EN    VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u  ps=1.2u   $ minimum
+Cwenb  ENB   VSS   2f     $ estimate, wire to both sides
+
+.ends bawosc_buf_bias
+
+* ----------------------------------------------------------------------------
+* One side, pad to clock
+* ----------------------------------------------------------------------------
+* FB1 to FB3 are the far ends of the feedback resistors. The cell ties each
 * to its stage input, and the loop bench breaks the loops there.
 *
-* At ss, 1.08 V and -20 C a self-biased inverter sits with almost no
-* overdrive on either device and has a gain below one at 2.53 GHz, so a
-* chain of them never reaches the rails. The first stage therefore takes
-* its PMOS gate straight from the pad, whose mean the core holds one PMOS
-* Vsg below VDD. That PMOS mirrors the core's current density, which the
-* reference sets at every corner, and the NMOS biases itself through the
-* feedback resistor to sink the same current.
+* Both gain stages have split gates. The PMOS gate is AC-coupled and takes
+* its DC from VBP, so its current is a fixed multiple of the reference. The
+* NMOS gate is AC-coupled and its feedback resistor lets it sink exactly
+* that current. The output inverter is self-biased: its feedback resistor
+* holds its input at the mean of CLK, which centres the duty cycle on its
+* own threshold, and the gain stages in front give it a large swing.
 *
-* The second stage is a self-biased inverter, so its output mean sits at its
-* own threshold, and it drives the output inverter DC-coupled. The output
-* inverter has a P/N of 3 against 2.5 in the second stage. The PMOS is the
-* weaker device at large overdrive, and the higher ratio raises the high
-* level at the slow corner and centres the duty cycle.
-*
-* While disabled MID2 is pulled to VDD, so CLK and CLKB are held low.
-.subckt bawosc_buf_side X IN1 FB1 IN2 FB2 EN OUT VDD VSS
+* While disabled MID and MID2 are pulled to VDD, the PMOS gates follow VBP
+* to VDD and IN3 is pulled to VDD, so CLK and CLKB are held low. The switch
+* in the output feedback path opens, so no current flows from IN3 to CLK.
+.subckt bawosc_buf_side X VBP IN1 FB1 IN2 FB2 IN3 FB3 EN ENB OUT VDD VSS
 
-* pad-biased gain stage
-* Top plate on the high-impedance input, bottom plate on the driven node.
-Xcc1  IN1   X     cap_cmim w=4u l=4u                                                            $ 24 fF, about 0.8 of the pad swing reaches IN1
-Xrf1  MID   FB1   VSS  rhigh w=0.5u l=40u                                                       $ about 110 kohm, input corner far below 2.53 GHz
-Xpa   MID   X     VDD  VDD  sg13_lv_pmos w=7u l=0.2u ng=1 ad=2.1p as=2.1p pd=14.6u ps=14.6u        $ 0.2 um: more current at slow than 0.13 um for the same typical current; wider loads the pad
-Xna   MID   IN1   FT1  VSS  sg13_lv_nmos w=2.5u l=0.15u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u     $ wide enough to sit near VT, most gm per current
-Xnf1  FT1   EN    VSS  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.6u ps=5.6u     $ footer as wide as the stage
-Xpu1  MID   EN    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u     $ holds MID and IN1 at VDD while disabled
+* first gain stage, 40 uA
+* Top plates on the high-impedance gates, bottom plates on the driven node.
+Xcn1   IN1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, several times the gate, so most of the pad swing reaches it
+Xcp1   GP1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, as the NMOS side
+Xrb1   GP1   VBP   VSS         rhigh        w=0.5u l=10u                                         $ about 27 kohm, corner near 100 MHz; short, so the gate follows the pad's settling
+Xrf1   MID   FB1   VSS         rhigh        w=0.5u l=10u                                         $ as the bias resistor
+Xpa    MID   GP1   VDD   VDD   sg13_lv_pmos w=8u    l=0.15u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u  $ eight units, 40 uA, most of the gain at slow
+Xna    MID   IN1   FT1   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ gm near the PMOS at 40 uA
+Xnf1   FT1   EN    VSS   VSS   sg13_lv_nmos w=2.7u  l=0.13u ng=1 ad=0.81p as=0.81p pd=6u    ps=6u     $ footer as wide as the stage
+Xpu1   MID   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds MID and IN1 at VDD while disabled
 
-* self-biased stage
-Xcc2  IN2   MID   cap_cmim w=5u l=5u                                                            $ 37.5 fF, about 0.75 of the first-stage swing reaches IN2
-Xrf2  MID2  FB2   VSS  rhigh w=0.5u l=40u                                                       $ equal to the first stage
-Xpb   MID2  IN2   VDD  VDD  sg13_lv_pmos w=5.5u l=0.15u ng=1 ad=1.65p as=1.65p pd=11.6u ps=11.6u   $ P/N of 2.5, threshold near VDD/2
-Xnb   MID2  IN2   FT2  VSS  sg13_lv_nmos w=2.2u l=0.15u ng=1 ad=0.66p as=0.66p pd=5u ps=5u         $ larger raises the slow swing but adds crowbar current at typ
-Xnf2  FT2   EN    VSS  VSS  sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.66p as=0.66p pd=5u ps=5u         $ footer as wide as the stage
-Xpu2  MID2  EN    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u     $ holds MID2 and IN2 at VDD while disabled
+* second gain stage, 30 uA
+Xcn2   IN2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, several times the gate
+Xcp2   GP2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, as the NMOS side
+Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=10u                                         $ equal to the first stage
+Xrf2   MID2  FB2   VSS         rhigh        w=0.5u l=10u                                         $ equal to the first stage
+Xpb    MID2  GP2   VDD   VDD   sg13_lv_pmos w=6u    l=0.15u ng=2 ad=1.02p as=2.04p pd=0.68u ps=7.36u  $ six units, 30 uA, a lighter load on the first stage
+Xnb    MID2  IN2   FT2   VSS   sg13_lv_nmos w=2u    l=0.15u ng=2 ad=0.34p as=0.68p pd=0.68u ps=3.36u  $ gm near the PMOS at 30 uA
+Xnf2   FT2   EN    VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ footer as wide as the stage
+Xpu2   MID2  EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds MID2 and IN2 at VDD while disabled
 
 * output inverter into 20 fF
-Xpc   OUT   MID2  VDD  VDD  sg13_lv_pmos w=4.2u l=0.15u ng=1 ad=1.26p as=1.26p pd=9u ps=9u         $ P/N of 3, see above
-Xnc   OUT   MID2  VSS  VSS  sg13_lv_nmos w=1.4u l=0.15u ng=1 ad=0.42p as=0.42p pd=3.4u ps=3.4u     $ sized for 20 fF, nearly all of its current charges the load
+Xcc3   IN3   MID2              cap_cmim     w=10u l=10u                                          $ 150 fF, about 0.93 of the MID2 swing reaches IN3 at slow
+Xrf3   SW3   FB3   VSS         rhigh        w=0.5u l=40u                                         $ about 110 kohm, with 150 fF a corner near 10 MHz
+Xsn3   OUT   EN    SW3   VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ feedback switch, small against 110 kohm
+Xsp3   OUT   ENB   SW3   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ at slow an NMOS alone is nearly off near VDD/2
+Xpc    OUT   IN3   VDD   VDD   sg13_lv_pmos w=4.6u  l=0.15u ng=2 ad=0.78p as=1.56p pd=0.68u ps=5.96u  $ P/N of 2.4, threshold near VDD/2 at typ
+Xnc    OUT   IN3   VSS   VSS   sg13_lv_nmos w=1.9u  l=0.15u ng=2 ad=0.32p as=0.65p pd=0.68u ps=3.26u  $ sized with the PMOS for 20 fF at slow, wider costs typical current
+Xpu3   IN3   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds IN3 at VDD and CLK low while disabled
 
 * estimated wire loads
 * The kit's cap_cmim model leaves out the bottom plate to substrate.
-Cbp1   X     VSS  2f     $ estimate, MIM bottom plate
-Cbp2   MID   VSS  3f     $ estimate, MIM bottom plate
-Cwin1  IN1   VSS  0.5f   $ estimate, input wire
-Cwmid  MID   VSS  1f     $ estimate, first-stage output wire
-Cwin2  IN2   VSS  0.5f   $ estimate, input wire
-Cwmid2 MID2  VSS  1f     $ estimate, second-stage output wire
-Cwout  OUT   VSS  2f     $ estimate, output wire
+Cbp1   X     VSS   3f     $ estimate, two MIM bottom plates
+Cbp2   MID   VSS   3f     $ estimate, two MIM bottom plates
+Cbp3   MID2  VSS   4f     $ estimate, MIM bottom plate
+Cwin1  IN1   VSS   0.5f   $ estimate, input wire
+Cwgp1  GP1   VSS   0.5f   $ estimate, input wire
+Cwmid  MID   VSS   1f     $ estimate, first-stage output wire
+Cwin2  IN2   VSS   0.5f   $ estimate, input wire
+Cwgp2  GP2   VSS   0.5f   $ estimate, input wire
+Cwmid2 MID2  VSS   1f     $ estimate, second-stage output wire
+Cwin3  IN3   VSS   0.5f   $ estimate, input wire
+Cwout  OUT   VSS   2f     $ estimate, output wire
 
 .ends bawosc_buf_side

@@ -8,7 +8,7 @@
 Xbias  IREF EN BOOST VT VTB VBN VDD VSS   bawosc_bias
 Xcore  XP XN VT VTB VBN VDD VSS           bawosc_core
 Xdet   XP XN VT DET_EN DET VDD VSS        bawosc_det
-Xbuf   XP XN EN CLK CLKB VDD VSS          bawosc_buf
+Xbuf   XP XN VT EN CLK CLKB VDD VSS       bawosc_buf
 
 * estimated wire loads
 * XP and XN run to the pads and to three blocks, about 150 um of Metal3 each.

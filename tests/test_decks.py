@@ -67,8 +67,8 @@ def test_no_multiplier_on_own_subcircuits(path):
             assert not any(field.lower().startswith("m=") for field in fields), f"{path.name}: {line[:70]}"
 
 
-# standby keeps the resonator only as a load and never lets it ring
-NOT_RINGING = {"standby"}
+# standby and the AC loop bench keep the resonator only as a load
+NOT_RINGING = {"standby", "buffer_loop"}
 
 # records that run at half the step on purpose
 HALF_STEP = {"lm_select", "wake_half_step"}
