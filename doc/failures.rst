@@ -139,6 +139,53 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - Device cut to 7 um (0.172 V on the pad) and the buffer judged only
        on the full duty bench. At slow CLK still swings only 0.25 to
        0.89 V, listed as buffer_swing in signoff/pending.
+   * - Two split-gate stages into a DC-coupled output inverter gave duty
+       of 17 to 40 % at slow in a sine-driven buffer bench (a scratch deck,
+       0.17 V peak on each pad through 500 ohm, not kept)
+     - A reference-biased stage with its NMOS on a feedback resistor holds
+       its output mean at that NMOS's Vgs, not at the next inverter's
+       threshold.
+     - The output inverter is AC-coupled and self-biased, so its feedback
+       resistor holds its input at the mean of CLK (duty 49.3 to 50.5 %).
+   * - A third, small self-biased stage before a DC-coupled output inverter
+       gave 28 % duty at slow and 526 uA at typ
+     - At 1.2 um of total width it could not drive the output inverter's
+       gate at slow, and a self-biased stage draws crowbar current at typ.
+     - Rejected.
+   * - CLK swung 0.27 to 0.85 V at slow in the sine-driven bench with an
+       NMOS switch in the output feedback path
+     - Near VDD/2 at ss, 1.08 V and -20 C the NMOS switch is almost off, so
+       the output inverter's input did not settle.
+     - A CMOS switch.
+   * - Slow swing in the sine-driven bench fell from 73 to 54 % once the
+       drain areas were given
+     - Single-finger drains of the 10 um and 6 um stage devices loaded MID
+       and MID2.
+     - Two fingers with a shared drain (69 %).
+   * - Supply current of 0.761 mA at typ, against 0.72 mA
+     - With the pads at 0.45 V differential peak the stages run class AB,
+       and the 50 uA first stage and the 10 uA replica drew more than the
+       sine-driven bench at 0.34 V had shown.
+     - First stage cut to 40 uA, a 5 uA replica, a smaller output inverter
+       (0.716 mA), with the slow swing at 82 %.
+   * - buffer_start read 120 ns at slow, against 100 ns
+     - The stage gates follow the pads' common-mode fall after enable,
+       which settles at about 94 ns at slow, through 110 kohm bias and
+       feedback resistors, and VBP is slewed by 5 uA.
+     - Bias resistors of about 16 kohm and feedback resistors of about
+       27 kohm (96.9 ns). Shorter feedback resistors load the stages and
+       cost 6 % of slow swing.
+   * - The duty bench's amplitude changed by 3 % across its window at slow
+     - Seeded 60 ns after enable, the resonator saw the pads' common mode
+       still falling, and the envelope dipped before it settled.
+     - The seed comes 100 ns after enable (0.13 %).
+   * - The amplitude change reached 4.4 % in mismatch samples at slow
+     - A three-point extrapolation of the first pass's envelope is
+       ill-conditioned where the envelope falls almost linearly, and it
+       gave a seed of 3.7 V against about 8.5 V.
+     - Two points and the resonator's own time constant, 2 Lm/Rm
+       (0.04 to 0.26 % in the first samples).
+
 
 4 Top level and benches
 =======================
