@@ -184,7 +184,7 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        ill-conditioned where the envelope falls almost linearly, and it
        gave a seed of 3.7 V against about 8.5 V.
      - Two points and the resonator's own time constant, 2 Lm/Rm
-       (0.04 to 0.26 % in the first samples).
+       (0.02 to 0.44 % over 20 samples at each corner).
 
 
 4 Top level and benches
