@@ -7,7 +7,7 @@
 * Rm follows from Q at series resonance, Rm = sqrt(Lm/Cm)/Q.
 * The kT/C start is a step of vseed in series with Cm at tseed, which is the
 * same as that voltage on Cm with no motional current.
-.subckt bawosc_bvd XP XN lm=82.92n cm=50f c0=1p q=1000 vseed=0.3m tseed=0
+.subckt bawosc_bvd XP XN lm=82.91n cm=50f c0=1p q=1000 vseed=0.3m tseed=0
 C0     XP   XN    {c0}
 Lm     XP   nm1   {lm}
 Rm     nm1  nm2   {sqrt(lm/cm)/q}

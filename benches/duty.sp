@@ -49,7 +49,7 @@ meas tran third pp diff from=170n to=180n
 meas tran cm pp motional from=170n to=180n
 let found = length(second) + length(third) + length(cm)
 if found = 3
-  let tau = 2*1000*sqrt(82.92e-9*50e-15)
+  let tau = 2*1000*sqrt(82.91e-9*50e-15)
   let ratio = exp(-25e-9/tau)
   let settled = third + (third - second)*ratio/(1 - ratio)
   let newseed = cm/2*settled/third
