@@ -126,7 +126,7 @@ def write_record(results, wall_minutes):
         "crossings: shortest bench of each block at the crossings of the ranges",
         "",
         f"date      {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
-        f"circuit   schematic at commit {commit}{' with uncommitted changes' if dirty else ''}",
+        f"circuit   extracted core and bias (merged copies), schematic detector and buffer at commit {commit}{' with uncommitted changes' if dirty else ''}",
         "command   make crossings (scripts/crossings.py), one signoff sim a bench and crossing",
         f"run time  {wall_minutes:.1f} min wall, two runs at a time",
         "",
