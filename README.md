@@ -66,31 +66,41 @@ signoff/pending. Only SIGNOFF PASS is signed off, and this IP is not.
 ## Use
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog,
-OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, Python 3 with
-pytest, NumPy and (for the datasheet plots only) Matplotlib.
+ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen
+(which `signoff` runs for extraction and LVS), KLayout's Python module
+(`$PYTHON_EXE`, or the `klayout` package that CI installs from PyPI), Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and
+Python 3 with pytest, NumPy and (for the datasheet plots only) Matplotlib.
 
-| Command        | What it does                                                             |
-|----------------|--------------------------------------------------------------------------|
-| `make`         | the typical wake, printing start-up, amplitude and frequency             |
-| `make test`    | the tests that CI runs: pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
-| `make records` | the long review runs, written to doc/runs/ (`record-lm` and `record-r6` as well) |
+| Command            | What it does                                                         |
+|--------------------|----------------------------------------------------------------------|
+| `make`             | the typical wake, printing start-up, amplitude and frequency         |
+| `make test`        | the tests that CI runs: pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make layout`      | draws bawosc_core and bawosc_bias into build/gds/                    |
+| `make extracted`   | extracts both cells and writes the merged copies that the top-level benches simulate |
+| `make layout-rules`| the project's own LU.b and wide-line spacing measure on both cells   |
+| `make layout-png`  | the layout plots in doc/img/                                         |
+| `make crossings`   | each block's shortest bench at the crossings of the ranges, into doc/runs/ |
+| `make records`     | the long review runs, written to doc/runs/ (`record-lm` and `record-r6` as well) |
 
 `signoff run signoff/bawosc.toml` is the project's sign-off. Its last line
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending, which lists every
-figure not yet met and every part not yet built.
+figure not yet met and every part not yet built. The drawn cells have their
+own configurations, signoff/bawosc_core.toml and signoff/bawosc_bias.toml,
+which add DRC, LVS and extraction.
 
 ## Contents
 
 | Folder    | Contents                                                                 |
 |-----------|--------------------------------------------------------------------------|
 | cells/    | the four analog blocks and the analog top level, hand-written SPICE     |
+| layout/   | the klayout.db script that draws the core and the bias                   |
 | rtl/      | the sequencer                                                            |
 | verif/    | the sequencer's self-checking testbench and reset test                   |
 | benches/  | ngspice testbenches, the BVD resonator and the bench reference           |
 | flow/     | the sequencer's OpenROAD flow settings and timing script                 |
-| scripts/  | measurements (envelope, 1 dB band, duty, pushing), records and plots    |
-| signoff/  | the sign-off configuration, the locked limits and the pending list       |
+| scripts/  | measurements, layout rules, the merge of extracted netlists, records and plots |
+| signoff/  | the sign-off configurations, the locked limits and the pending list      |
 | tests/    | pytest tests, their cases and fixtures, and planted faults               |
 | doc/      | datasheet, design review, design failures and run records                |
