@@ -227,14 +227,33 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - When DET_EN rises the sinks start before the follower gates, which
        come up through 200 kohm, and pull HOLD and the replica down for
        about 90 ns. HOLD stays below the replica, so DET stays low.
-     - Not fixed. The wake's headroom row reads the sinks from 100 ns after
-       DET_EN rises, and the dip is listed in signoff/pending.
+     - Mended in the detector (LB parked at VDD while disabled, see the
+       detector section). det_sinks now reads the sinks from 2 ns after
+       DET_EN rises (det_headroom_enable row).
    * - Detector sinks read 144.6 mV at slow in the boosted wake, against
        150 mV
      - The window ran to the instant DET_EN crossed VDD/2, when the enable
        switches were already cutting the sinks off, and every minimum fell
        on that last instant.
      - The window closes 2 ns before DET_EN falls (219.4 mV at slow).
+   * - A typical wake on Magic's extracted core took 34.7 min of CPU,
+       against 13.1 on the schematic
+     - Magic writes every finger as its own device, 143 MOS in the core
+       against 6 multi-finger devices.
+     - The top-level benches simulate a merged copy (make extracted), 14.6
+       min of CPU. The copy reads G/Gcrit 4 % above the flat netlist, since
+       the kit's PSP model gives a multi-finger device less gate and drain
+       capacitance than the same fingers as separate devices.
+   * - The first merged copy dropped the tail dummies
+     - Dummies shorted to TAIL still load it with their gate-to-bulk
+       capacitance.
+     - Only dummies with every terminal on their bulk are dropped. Those on
+       a signal net are merged and kept.
+   * - Typical wakes from +0.3 mV and -0.3 mV seeds on the extracted core
+       differ by 3.63 % in start-up, against 3 %
+     - The boost release moved by one 31 ns sequencer clock. The drawn pair
+       rows are not mirror-symmetric about the XP-XN axis.
+     - Not fixed. Listed as record_r8_extracted in signoff/pending.
 
 5 Layout
 ========
