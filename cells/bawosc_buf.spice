@@ -13,15 +13,21 @@ Xside2 XN  VBP AN1 AN1 AN2 AN2 AN3 AN3 EN ENB CLKB VDD VSS  bawosc_buf_side
 * ----------------------------------------------------------------------------
 * PMOS bias replica and enable inverter
 * ----------------------------------------------------------------------------
-* Half a bias unit on VT sinks 5 uA through a PMOS diode of the gain stages'
+* A bias unit on VT sinks 10 uA through a PMOS diode of the gain stages'
 * length, so every stage PMOS carries a multiple of the reference at every
 * corner, whatever Vtn + |Vtp| leaves of VDD.
+*
+* The stage gates return their bias currents to VBP while the pads' common
+* mode falls after enable, and VT is pulled up a few mV as the core's tail
+* leaves triode. Both reach every stage through VBP, so the replica runs at
+* 10 uA for half the impedance of 5 uA, and the decoupling is kept small so
+* that VBP is down early.
 .subckt bawosc_buf_bias VT EN VBP ENB VDD VSS
-XMR    VBP   VT    RF    VSS   sg13_lv_nmos w=1u    l=1u    ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ half a bias unit, 5 uA
-XMRF   RF    EN    VSS   VSS   sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ footer, blocks the l=1u leakage while disabled
-XPR    VBP   VBP   VDD   VDD   sg13_lv_pmos w=1u    l=0.15u ng=1 ad=0.3p  as=0.3p  pd=2.6u  ps=2.6u   $ 5 uA/um, the unit of every stage PMOS
+XMR    VBP   VT    RF    VSS   sg13_lv_nmos w=2u    l=1u    ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ one bias unit, 10 uA
+XMRF   RF    EN    VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ footer, blocks the l=1u leakage while disabled
+XPR    VBP   VBP   VDD   VDD   sg13_lv_pmos w=2u    l=0.15u ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ 5 uA/um, the density of every stage PMOS
 XPRU   VBP   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds VBP at VDD while disabled
-XCBP   VBP   VSS               cap_cmim     w=8u l=8u                                            $ 96 fF, holds VBP against the gate swing fed back through the bias resistors
+XCBP   VBP   VSS               cap_cmim     w=6u l=6u                                            $ 54 fF, holds VBP against the gate swing, larger slows VBP's fall at enable
 
 * enable inverter
 XIEP   ENB   EN    VDD   VDD   sg13_lv_pmos w=0.6u  l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u  ps=1.8u   $ minimum, drives two switch gates
@@ -52,7 +58,7 @@ Cwenb  ENB   VSS   2f     $ estimate, wire to both sides
 * Top plates on the high-impedance gates, bottom plates on the driven node.
 Xcn1   IN1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, several times the gate, so most of the pad swing reaches it
 Xcp1   GP1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, as the NMOS side
-Xrb1   GP1   VBP   VSS         rhigh        w=0.5u l=6u                                          $ about 16 kohm, short, so the gate follows the pad's settling at enable
+Xrb1   GP1   VBP   VSS         rhigh        w=0.5u l=4u                                          $ about 11 kohm, so the gate follows the pad's settling at enable, shorter costs swing
 Xrf1   MID   FB1   VSS         rhigh        w=0.5u l=10u                                         $ about 27 kohm, shorter loads MID and IN1 and costs gain
 Xpa    MID   GP1   VDD   VDD   sg13_lv_pmos w=8u    l=0.15u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u  $ eight units, 40 uA, most of the gain at slow
 Xna    MID   IN1   FT1   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ gm near the PMOS at 40 uA
@@ -62,7 +68,7 @@ Xpu1   MID   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.1
 * second gain stage, 30 uA
 Xcn2   IN2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, several times the gate
 Xcp2   GP2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, as the NMOS side
-Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=6u                                          $ as the first stage
+Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=4u                                          $ as the first stage
 Xrf2   MID2  FB2   VSS         rhigh        w=0.5u l=10u                                         $ as the first stage
 Xpb    MID2  GP2   VDD   VDD   sg13_lv_pmos w=6u    l=0.15u ng=2 ad=1.02p as=2.04p pd=0.68u ps=7.36u  $ six units, 30 uA, a lighter load on the first stage
 Xnb    MID2  IN2   FT2   VSS   sg13_lv_nmos w=2u    l=0.15u ng=2 ad=0.34p as=0.68p pd=0.68u ps=3.36u  $ gm near the PMOS at 30 uA

@@ -201,6 +201,22 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        gave a seed of 3.7 V against about 8.5 V.
      - Two points and the resonator's own time constant, 2 Lm/Rm
        (0.02 to 0.44 % over 20 samples at each corner).
+   * - buffer_start read 107.1 ns at slow on the extracted core and bias
+       (96.2 ns with their schematics), against 100 ns
+     - VT is within 10 mV 21 ns after enable, but VBN charges about 280 fF
+       (its decoupling and the core's NMOS coupling) from 5 uA, so the
+       core's tail leaves triode only near 120 ns. The pads' common mode
+       rises to 0.95 V and falls 0.5 V between 60 and 110 ns, and the tail's
+       rise lifts VT by 4.6 mV. The stage gates return C dV/dt through
+       their bias resistors into VBP, whose 5 uA diode turned it into
+       16 mV at 85 ns, and VBP passes both errors on to every self-biased
+       input. With a clean pad fall in a scratch deck the buffer settled in
+       47 ns.
+     - Replica at 10 uA, VBP decoupling of 54 fF and bias resistors of
+       about 11 kohm (84.7 ns at slow, 74.2 ns at typ, 62.1 ns at fast,
+       extracted core and bias, 4 uA more at typ). The inputs still sit 7 to
+       9 mV from their final level from 90 to 105 ns at slow, so a faster
+       VBN in the bias block is the remaining cure.
 
 
 4 Top level and benches
