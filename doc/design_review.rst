@@ -148,23 +148,23 @@ below.
        pull-up to pull-down ratio, which the mismatch of its small NMOS
        spreads.
      - fails duty under mismatch
-     - Not fixed yet. An output stage that reaches the rails at slow, or a
-       loop that holds the duty cycle, is needed.
-     - CI: duty_cycle_mismatch_slow row (20 samples at slow), listed in
-       signoff/pending.
+     - Fourth cut: every gain stage is biased from the reference (split
+       gates), and the output inverter is self-biased on its own threshold
+       (see L1).
+     - CI: duty_cycle_mismatch, 20 samples at typ, slow and fast.
    * - B2
      - CLK swings 0.25 to 0.89 V at slow (59 % of VDD).
      - fails buffer_swing
      - As B1.
-     - CI: buffer_swing row, listed in signoff/pending.
+     - CI: buffer_swing at every corner.
    * - B3
      - The duty bench reads 280 to 300 ns after a 10 V seed. At slow the
        amplitude is 343 mV there and 409 mV at 780 ns, and the duty moves
        from 52.2 to 49.8 %.
      - dishonest figure
-     - Not fixed yet. A longer run would more than double the duty bench's
-       share of CI.
-     - Listed as duty_settling in signoff/pending.
+     - The duty bench is seeded at each corner's settled amplitude, 100 ns
+       after enable, from a first short pass (see L4).
+     - CI: duty_settling row, amplitude change across the read window.
    * - B4
      - Duty is taken at VDD/2. At slow a divider threshold at 0.45 VDD sees
        57.3 % and one at 0.55 VDD sees 47.1 %.
@@ -177,9 +177,9 @@ below.
        core's PMOS Vsg is 0.60 to 0.62 V at slow and 0.44 V at fast, 85 C
        and 1.08 V. The first stage takes its current from that level.
      - risk
-     - Not fixed yet. The pad level should come from a replica of the
-       core's PMOS at its current density.
-     - Listed as buffer_bias_benches in signoff/pending.
+     - buffer_loop and buffer_start drive the buffer from the real bias
+       block and core.
+     - CI: buffer_loop and buffer_start at every corner.
    * - B6
      - buffer_cin set its supplies at 0.9 and 1.1 times the corner's VDD,
        which is 0.97 V at slow and 1.45 V at fast.
@@ -199,6 +199,132 @@ The review found the first stage's DC bias sound at slow and at fast and
 hot with 1.08 V, the pad loading acceptable (409 mV differential at slow
 after 780 ns), the standby leakage inside the reported 74 nA, and the
 feedback loops dominated by Rf Cin near 50 MHz.
+
+The revised plan (buffer repair, layout, model and CI budget) was reviewed
+once more by reading and hand calculation, and gave the four findings
+below. The model is not built yet, so L2 and L3 stand as found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A duty loop cannot repair the buffer. At nominal slow the two chains
+       are equal, so CLK and CLKB have equal means, the loop trims nothing,
+       and CLK still swings 59.5 % of VDD.
+     - fails buffer_swing and duty_cycle_mismatch
+     - Fourth cut: two split-gate gain stages whose PMOS gates are biased
+       from a replica of 5 uA taken from VT, and a self-biased output
+       inverter. No loop.
+     - CI: duty_cycle_mismatch (20 samples at typ, slow and fast) and
+       buffer_swing at every corner.
+   * - L2
+     - The model starts up about a quarter early. The transistors have no
+       gain for 60 to 80 ns after EN and overshoot to about 1 V before the
+       release, which a static limiter switched from the enable edge has
+       neither of.
+     - fails model_agreement
+     - Not built yet. The model is to carry an EN-driven RC lag on G and a
+       lagged limiter, fitted from an enable transient and four or more
+       amplitudes.
+     - Listed as model and model_agreement in signoff/pending.
+   * - L3
+     - With the boost fingers tied to VSS the block runs see the same
+       netlist, so the model and the transistor wake agree and the planted
+       model fault is not caught.
+     - fault check fails
+     - Not built yet. A fit bench is to print g_boost_ratio with a row of
+       at least 1.5, and the fault is to be aimed at that row.
+     - Listed as fault_model in signoff/pending.
+   * - L4
+     - 63 duty runs, a longer duty window, the model bench and flat
+       extracted netlists come to 36 to 39 min of CI.
+     - CI over its aim
+     - The duty bench is seeded at each corner's settled amplitude (two
+       passes of 180 ns, about 2 CPU-min a run). The top-level benches
+       sign off merged copies of the extracted core and bias, since the
+       flat netlist slowed a typical wake from 14.6 to 34.7 CPU-min.
+     - Records ``extracted_wake_time`` and ``ci_time`` in ``doc/runs/``.
+
+The fourth buffer cut, the detector's enable change, the drawn core and
+bias and the merged extracted netlists were then reviewed by one fresh pass
+that had no part in them, by reading, hand calculation and short runs on
+the merged netlists. It gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At slow on the extracted core and bias, buffer_start reads 107.07 ns
+       against 100 ns (AP1 and AN1 107.1 ns, 96.19 ns on the schematic).
+       The buffer benches had last been run before the layout was merged.
+     - fails buffer_startup
+     - The late signal is VBN in the bias block, which leaves the pads'
+       common mode 10 mV from its final level until 107 ns, and the stage
+       gates' coupling current moved VBP by -16 mV. The buffer's replica
+       now runs at 10 uA, its VBP decoupling is 54 fF and its gate bias
+       resistors are 11 kohm, giving 84.7 ns at slow. A faster VBN needs a
+       change of the drawn bias and is not made.
+     - CI: buffer_start at every corner.
+   * - C2
+     - Six pending rows and the crossings record still described the
+       third buffer cut.
+     - record gap
+     - Pending rows rewritten for the fourth cut, and ``make crossings``
+       run again on it and on the extracted core and bias.
+     - Record ``crossings``.
+   * - C3
+     - Under mismatch at slow the swing has little margin (80.38 % in one
+       sample against a nominal 83.1 %), and buffer_swing is held at
+       nominal only. The slow crossing with best-case passives had not
+       been run.
+     - risk
+     - Not fixed. After the C1 change 20 samples at slow give 76.8 to
+       87.0 % (2 below 80 %) with duty 48.6 to 49.4 %.
+     - Listed as buffer_swing_mismatch and crossings_buffer in
+       signoff/pending.
+   * - C4
+     - core_gm loads each pad with a lossless 15 fF stand-in. The buffer's
+       feedback and bias resistors seen through its stage gain load the
+       pads with about 50 to 68 uS differential by hand estimate, which
+       would bring G/Gcrit at fast from 1.653 to about 1.5.
+     - risk
+     - Not changed. The wake at fast carries the real detector and buffer
+       and holds start-up, which is what the margin protects.
+     - CI: wake at fast (startup row).
+   * - C5
+     - duty_settling holds the amplitude change across the 15 ns read
+       window to 1 %, which allows a second-pass amplitude up to about 9 %
+       from settled, given the 129 ns envelope time constant.
+     - dishonest figure
+     - Not changed in this cut. The samples read at most 0.45 %, about 4 %
+       from settled, and the duty moves about 0.1 point per 10 % of
+       amplitude at slow.
+     - CI: duty_settling row.
+   * - C6
+     - tail_nominal allowed 200 to 300 uA, so a starved IREF switch (204
+       and 213 uA in earlier failures) passed, and 300 uA would take the
+       supply to about 0.76 mA.
+     - risk
+     - Row tightened to 215 to 285 uA.
+     - CI: bawosc_bias configuration, bias_tail at every corner.
+   * - C7
+     - The whole run on a clean clone had not been timed, and the two-pass
+       duty bench brings 63 duty runs to about 125 CPU-min.
+     - record gap
+     - ``.ci/run`` timed on a clean clone.
+     - Record ``ci_time``.
 
 3 Review runs
 =============
@@ -261,7 +387,22 @@ the typical corner unless a corner is named.
      - r6_cpu_time (``make record-r6``)
    * - R8
      - Typical wakes from +0.3 mV and -0.3 mV seeds.
-     - Met. Start-up and amplitude agree to all printed digits, since the
-       schematic is symmetric and the second wake is the mirror image of
-       the first.
-     - r8_seeds (``make record-r8``)
+     - Met on the schematic, whose second wake is the mirror image of the
+       first. Missed on the extracted core and bias at commit af413e5:
+       start-up 0.931 against 0.965 us (3.63 %, limit 3 %), one 31 ns
+       release clock apart, with the amplitudes equal to 0.01 %. The drawn
+       pair rows are not mirror-symmetric about the XP-XN axis.
+     - r8_seeds (``make record-r8``), listed as record_r8_extracted
+   * - Lm
+     - 2 ps typical run on the extracted core and bias.
+     - Met. 2.5299 GHz with 82.92 nH, so Lm is now 82.91 nH.
+     - lm_select (``make record-lm``)
+   * - X1
+     - Each block's shortest bench at the crossings of the ranges.
+     - Core, bias and detector meet every row. The buffer results are in
+       the record and in signoff/pending (crossings_buffer).
+     - crossings (``make crossings``)
+   * - X2
+     - One typical wake on the flat and on the merged extracted netlist.
+     - Flat 34.7 min of CPU, merged 14.6. Start-up 0.982 against 0.946 us.
+     - extracted_wake_time
