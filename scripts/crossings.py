@@ -119,7 +119,7 @@ def git(*args):
 # Record
 # ----------------------------------------------------------------------------
 
-def write_record(results, wall_minutes):
+def write_record(results, wall_minutes, jobs):
     commit = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "cells", "benches", "signoff")
     lines = [
@@ -128,7 +128,7 @@ def write_record(results, wall_minutes):
         f"date      {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
         f"circuit   extracted core and bias (merged copies), schematic detector and buffer at commit {commit}{' with uncommitted changes' if dirty else ''}",
         "command   make crossings (scripts/crossings.py), one signoff sim a bench and crossing",
-        f"run time  {wall_minutes:.1f} min wall, two runs at a time",
+        f"run time  {wall_minutes:.1f} min wall, {jobs} runs at a time",
         "",
         "Crossings run:",
         "",
@@ -169,7 +169,7 @@ def main(argv=None):
     started = time.time()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(run_one, jobs))
-    failed = write_record(results, (time.time() - started) / 60)
+    failed = write_record(results, (time.time() - started) / 60, args.jobs)
     print(RECORD.read_text())
     return 1 if failed else 0
 
