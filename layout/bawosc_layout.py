@@ -2,8 +2,17 @@
 # bawosc_layout.py: core and bias layout from the kit's PCells
 # ----------------------------------------------------------------------------
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and deletes fixed file names in the temp
+# folder while it loads, so two layout builds at once break each other. Each
+# run loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="bawosc_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
