@@ -207,10 +207,7 @@ def strip_via(drawing, x, y, height=0.29):
 
 def thin_gate_contact(drawing, x_gate, length, y_edge, direction):
     """Contact on a short finger beyond the Activ edge at y_edge (direction +1 above, -1 below)."""
-    center = y_edge + direction * 0.38
-    drawing.box(POLY, x_gate, y_edge, x_gate + length, center + direction * 0.15)
-    drawing.poly_contact(x_gate + length / 2, center)
-    return center
+    return gate_pad(drawing, x_gate, length, y_edge, direction, reach=0.38)
 
 
 # ----------------------------------------------------------------------------
@@ -589,9 +586,9 @@ TRACKS = ["IREF", "EN", "BOOST", "ENB", "NAS", "ONB", "ON", "SREF", "MREF", "PG"
 TRACK_PITCH = 0.55
 
 
-def gate_pad(d, x_gate, length, y_edge, direction):
-    """Gate contact 0.42 um beyond the Activ edge."""
-    center = y_edge + direction * 0.42
+def gate_pad(d, x_gate, length, y_edge, direction, reach=0.42):
+    """Gate contact reach um beyond the Activ edge."""
+    center = y_edge + direction * reach
     d.box(POLY, x_gate, y_edge, x_gate + length, center + direction * 0.15)
     d.poly_contact(x_gate + length / 2, center)
     return center
