@@ -15,11 +15,15 @@ runs at three times its nominal current, until a peak detector sees about
 and raises READY. Two buffers turn the pad voltages into the clocks CLK and
 CLKB.
 
-Every figure in this datasheet comes from the schematic, with junction areas
-and estimated wire loads, in the run ``signoff run signoff/bawosc.toml -j 7``
-at commit f3bb86f (run record r6_cpu_time), unless the text names another
-run. No block is drawn yet, and no figure comes from an extracted netlist
-or from a model.
+Every figure in this datasheet comes from one ``.ci/run`` on a clean clone
+at commit edaa141, which ran ``signoff run signoff/bawosc.toml -j 8`` (run
+record ci_time), unless the text names another run. The pushing figure
+comes from ``signoff sim signoff/bawosc.toml pushing --corner typ`` at
+commit 1c3d7fa, on the same circuit. The core and the bias
+are drawn, and the top-level benches simulate merged copies of their
+extracted netlists (``make extracted``). The detector and the buffer are
+simulated as schematics with junction areas and estimated wire loads. No
+figure comes from a model.
 
 2 Pins
 ======
@@ -78,43 +82,90 @@ has no start-up figure.
 
 The table gives the figures at the three corners: typ (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
-1.32 V, 85 C, best-case resistors and capacitors).
+1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
+from the top level with the extracted core and bias, and figures marked S
+from schematic block benches.
 
-================================  =========  =========  =========  ==========
-Figure                            typ        slow       fast       Limit
-================================  =========  =========  =========  ==========
-Start-up (us)                     0.938      1.128      1.084      2.0 max
-Boost release (us)                0.768      0.925      0.862
-Amplitude, differential (mV)      510.9      410.9      476.5      300 min
-Frequency after a wake (GHz)      2.52943    2.52930    2.52950    see note
-Supply current, nominal (mA)      0.683                            0.75 max
-Disabled current (nA)                                   74.3       100 max
-Duty cycle at VDD/2 (%)           50.63      52.13      50.48      45 to 55
-CLK swing, share of VDD (%)       103.9      59.5       101.9
-Detector threshold (mV)           401.1      386.3      420.3
-Detector current (uA)             24.6       23.2       26.1
-G/Gcrit, nominal bias             1.958      2.020      1.692      1.5 min
-Phase noise at 100 kHz (dBc/Hz)   -123.3     -124.1     -122.6     estimate
-================================  =========  =========  =========  ==========
+================================  ====  ===========  ===========  ===========  ==========
+Figure                            From  typ          slow         fast         Limit
+================================  ====  ===========  ===========  ===========  ==========
+Start-up (us)                     E     0.934        1.102        1.190        2.0 max
+Boost release (us)                E     0.737        0.893        0.862
+Amplitude, differential (mV)      E     472.2        394.1        401.5        300 min
+Frequency after a wake (GHz)      E     2.52943      2.52934      2.52950      see note
+Supply current, nominal (mA)      E     0.716                                  0.75 max
+Disabled current (nA)             E                               86.3         100 max
+Duty cycle at VDD/2 (%)           E     49.89        49.28        50.34        45 to 55
+Duty cycle, 20 samples (%)        E     49.34-50.21  48.57-49.44  50.06-50.77  45 to 55
+CLK swing, share of VDD (%)       E     101.4        83.1         96.8         80 min
+Buffer loop phase margin (deg)    E     81.1         77.7         83.4         45 min
+Buffer start-up (ns)              E     74.2         84.7         62.1         100 max
+Detector threshold (mV)           S     401.8        387.0        421.0        340 to 460
+Detector current (uA)             S     24.4         22.8         26.0         40 max
+G/Gcrit, nominal bias             E     1.994        2.054        1.724        1.5 min
+Phase noise at 100 kHz (dBc/Hz)   E     -123.4       -124.1       -122.6       estimate
+================================  ====  ===========  ===========  ===========  ==========
 
 The frequency is within 0.1 % of 2.53 GHz at typ and within 0.5 % at every
 corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
-and Lm of 82.92 nH was chosen from a 2 ps run at typ (run record
-lm_select). Across 1.08 V to 1.32 V at typ the frequency moves by 13.8 ppm
-(limit 200 ppm). Under 20
-mismatch samples at typ the duty cycle stays within 49.79 to 51.74 %. At
-slow the clock is slew-limited, so its duty cycle depends on the threshold
-of the stage it drives: 57.3 % at 0.45 VDD and 47.1 % at 0.55 VDD, from the
-buffer's review runs. The phase noise is a Leeson estimate from .noise,
-because ngspice has no periodic noise analysis.
+and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
+and bias (run record lm_select). Across 1.08 V to 1.32 V at typ the
+frequency moves by 4.6 ppm (limit 200 ppm). Under 20 mismatch samples
+at typ the detector threshold stays within 366.9 to 429.3 mV and DET never
+rises early. The phase noise is a Leeson estimate from .noise, because
+ngspice has no periodic noise analysis.
 
-Of the 0.683 mA at typ, the buffer takes about 420 uA in its own design
-runs, and the core tail and the bias take the rest. The buffer's first stage
-copies the core's current density, so its current rises while the core is
-boosted.
+The G/Gcrit row comes from core_gm on the merged extracted core with 15 fF
+stand-ins for the detector and buffer. Magic's flat netlist of the same
+core reads about 4 % lower (1.913 against 1.994 at typ, run record
+extracted_wake_time), because the kit's PSP model gives a multi-finger
+device less capacitance than the same fingers as separate devices. The
+drawn core's own configuration judges the flat netlist and reads 1.917,
+1.976 and 1.661 (core_margin, bench bias).
 
-5 Typical curves
+Of the 0.716 mA at typ, the buffer takes about 455 uA, the core tail
+250 uA and the bias the rest. The buffer's two gain stages are biased from
+a 10 uA replica of the bias unit, so their current follows the reference
+and not the core's boost.
+
+At the crossings of the ranges (run record crossings) every row of the
+core, the bias and the detector holds. The buffer holds every row at ss and
+-20 C, ff at 1.08 V and 85 C, tt at -20 C and 85 C and ff with worst-case
+passives, and swings only 61.5 % of VDD at ss, 1.08 V and -20 C with
+best-case resistors and capacitors.
+
+5 Layout
+========
+
+The core and the bias are drawn by layout/bawosc_layout.py from the kit's
+PCells, and each passes the kit's DRC, LVS and extraction in its own
+configuration (signoff/bawosc_core.toml and signoff/bawosc_bias.toml). The
+core is about 31 by 55 um. Its 25 nominal and 50 boost tail fingers are
+interleaved 1:2 in a common-centroid array of five rows with a dummy row
+above and below and a dummy at each row end, inside a ptap ring. The NMOS
+pair is drawn BAAB BAAB and the PMOS pair ABBA three times, each with
+dummies, and the PMOS pair sits in one NWell with its ntap ring. The
+coupling capacitors and the gate and common-mode resistors are mirrored
+about the line between XP and XN, which run on Metal4 to the cell edge.
+
+.. image:: img/bawosc_core.png
+
+The bias holds an NMOS row in a ptap ring, a Metal3 track channel and a
+PMOS row in an NWell with its ntap ring. The VT diode has a dummy on each
+side, and the PMOS mirror is drawn ABBA with dummies.
+
+.. image:: img/bawosc_bias.png
+
+The project's own measure of LU.b and of the wide-line spacing rules
+(``make layout-rules``) finds no violation in either cell. Extraction adds
+about 16 fF to each pad, against the plan's 20 fF. It adds 2.8 to 3.2 fF to
+each NMOS gate node and 1.7 to 1.8 fF to each PMOS gate node, which is 21 %
+and 6 % of the device gate capacitance and 4.2 to 4.7 % and 1.5 % of the
+coupling network's. Both plots are made by scripts/layout_png.py from the
+built GDS.
+
+6 Typical curves
 ================
 
 The wake at the three corners is shown below, with the differential
@@ -127,21 +178,22 @@ below.
 
 .. image:: img/pushing.png
 
-Both plots are made by scripts/plots.py from the wake and pushing runs of
-that sign-off run, on the schematic.
+Both plots are made by scripts/plots.py, the wake from the clean-clone run
+at commit 1c3d7fa (same circuit) and the pushing curve from the pushing run named above, with the extracted
+core and bias.
 
-6 Open items
+7 Open items
 ============
 
 The IP is not signed off. The rows and parts below are open, and
 signoff/pending lists each with its figure.
 
-- CLK swings only 0.25 to 0.89 V at slow, and 20 mismatch samples at slow
-  spread its duty cycle from 37.75 to 70.57 %.
-- The Verilog-A model, its agreement row, the drawn core and bias, the
-  extracted wake and pushing, and the project's own layout-rule script are
-  not built yet.
-- The detector's sinks dip for about 90 ns after DET_EN rises, its
-  threshold has no mismatch row yet, the duty bench reads before the slow
-  amplitude has settled, and the buffer benches hold the pad at a fixed
-  level below VDD.
+- The Verilog-A model, its agreement row and its planted fault are not
+  built yet.
+- Under 20 mismatch samples at slow CLK swings 76.8 to 87.0 % of VDD, two
+  samples below the 80 % of the nominal row. At ss, 1.08 V and -20 C with
+  best-case passives it swings 61.5 %.
+- Wakes from +0.3 mV and -0.3 mV seeds on the extracted core differ by one
+  31 ns release clock (3.63 % of start-up, against 3 %).
+- The drawn core adds more than 5 % to the NMOS gate capacitance when it is
+  read against the device alone.

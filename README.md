@@ -15,53 +15,68 @@ then drops it to nominal and raises READY.
           VT ───────────────────► bawosc_det ◄────── XN ─────┤
  DET_EN ────────────────────────► (AC-coupled       ─────────┼──► DET
                                    followers, comparator)    │
-                                  bawosc_buf ◄──── XP, XN ───┘
-                                  (self-biased inverters) ──► CLK, CLKB
+          VT ───────────────────► bawosc_buf ◄──── XP, XN ───┘
+                                  (reference-biased
+                                   inverters)        ──► CLK, CLKB
  CLK32, EN, DET ──► bawosc_seq (SystemVerilog) ──► BOOST, DET_EN, READY, TIMEOUT
 ```
 
 ## Results
 
-All figures come from the schematic, in one `signoff run signoff/bawosc.toml
--j 7` at commit f3bb86f (run record r6_cpu_time in doc/runs), except the
-slow mismatch row, which comes from `signoff sim signoff/bawosc.toml duty
---corner slow --samples 20` at the same circuit, and det_headroom_boosted,
-which comes from `signoff sim signoff/bawosc.toml wake` at each corner
-after its window was corrected (every other wake figure of those runs
-equals the sign-off run's). No layout is drawn yet, so
-no figure comes from an extracted netlist. The table gives each row of the
-specification, then the project's own rows.
+The figures below come from one `.ci/run` on a clean clone at commit
+edaa141, in its `signoff run signoff/bawosc.toml -j 8` (run record ci_time
+in doc/runs). The circuit is the same at the later commits, which changed
+only how the layout script loads the kit's PCells. Three rows come from
+other runs: pushing from `signoff sim signoff/bawosc.toml pushing --corner
+typ` at commit 1c3d7fa, and the two rows of the drawn cells' own
+configurations from `signoff run signoff/bawosc_core.toml` and
+`signoff/bawosc_bias.toml` at commit 5c5f368, on the same layout. The
+core and the bias are drawn and extracted, and the top-level benches (wake,
+supply, standby, pushing, noise, duty and the buffer benches) simulate the
+merged copies of their extracted netlists, with the detector and the buffer
+as schematics. The detector benches (det_trip, det_sinks) and core_stability
+are marked with their source. No figure comes from a model, because the
+model is not built yet. The table gives each row of the specification,
+then the project's own rows.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| amplitude (mV peak, differential) | at least 300 | 510.9 | 410.9 | 476.5 | met, schematic only |
-| startup (us) | at most 2.0 | 0.938 | 1.128 | 1.084 | met, schematic only |
-| supply_current (mA) | at most 0.75 | 0.683 | | | met |
-| standby_current (nA) | at most 100 | | | 74.3 | met |
-| duty_cycle (%) | 45 to 55 | 50.63 | 52.13 | 50.48 | met |
-| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.79 to 51.74 | | | met |
-| pushing (ppm) | at most 200 | 13.8 | | | met, schematic only |
-| model_agreement (%) | at most 15 | | | | not built, pending |
-| phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.3 | -124.1 | -122.6 | met |
-| function_typical (GHz) | 2.5275 to 2.5325 | 2.52943 | | | met |
-| function (GHz) | 2.5174 to 2.5427 | 2.52943 | 2.52930 | 2.52950 | met |
-| core_stability (mV) | at most 5 | 7e-10 | 1e-9 | 1.4e-9 | met |
-| buffer_stability (deg) | at least 45 | 68.2 | 67.2 | 69.1 | met |
-| buffer_startup (ns) | at most 100 | 23.1 | 28.0 | 21.5 | met |
-| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | met |
-| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | met (slow and fast in one flow) |
-| logic_route (violations) | 0 | 0 | | | met |
-| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.958 | 2.020 | 1.692 | met |
-| det_threshold (mV) | 340 to 460 | 401.1 | 386.3 | 420.3 | met |
-| det_false_trip | 0 | 0 | 0 | 0 | met |
-| det_current (uA) | at most 40 | 24.6 | 23.2 | 26.1 | met |
-| det_headroom, det_headroom_driven (mV) | at least 150 | 261, 315 | 239, 296 | 273, 323 | met |
-| det_headroom_boosted (mV) | at least 150 | 254.8 | 219.4 | 272.4 | met |
-| buffer_swing (% of VDD) | at least 80 | 103.9 | 59.5 | 101.9 | missed at slow, pending |
-| duty_cycle_mismatch_slow (%, 20 samples) | 45 to 55 | | 37.75 to 70.57 (16 of 20 outside) | | missed, pending |
+| Row | Limit | typ | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| amplitude (mV peak, differential) | at least 300 | 472.2 | 394.1 | 401.5 | extracted core and bias | met |
+| startup (us) | at most 2.0 | 0.934 | 1.102 | 1.190 | extracted core and bias | met |
+| supply_current (mA) | at most 0.75 | 0.716 | | | extracted core and bias | met |
+| standby_current (nA) | at most 100 | | | 86.3 | extracted core and bias | met |
+| duty_cycle (%) | 45 to 55 | 49.89 | 49.28 | 50.34 | extracted core and bias | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.34 to 50.21 | 48.57 to 49.44 | 50.06 to 50.77 | extracted core and bias | met |
+| pushing (ppm) | at most 200 | 4.6 | | | extracted core and bias | met |
+| model_agreement (%) | at most 15 | | | | model not built | pending |
+| phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
+| function_typical (GHz) | 2.5275 to 2.5325 | 2.52943 | | | extracted core and bias | met |
+| function (GHz) | 2.5174 to 2.5427 | 2.52943 | 2.52934 | 2.52950 | extracted core and bias | met |
+| core_stability (mV) | at most 5 | 0.0008 | 0.0012 | 0.0002 | extracted core and bias | met |
+| buffer_stability (deg) | at least 45 | 81.1 | 77.7 | 83.4 | extracted core and bias | met |
+| buffer_startup (ns) | at most 100 | 74.2 | 84.7 | 62.1 | extracted core and bias | met |
+| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL | met |
+| logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | routed sequencer | met (slow and fast in one flow) |
+| logic_route (violations) | 0 | 0 | | | routed sequencer | met |
+| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.994 | 2.054 | 1.724 | extracted core and bias | met |
+| det_threshold (mV) | 340 to 460 | 401.8 | 387.0 | 421.0 | schematic | met |
+| det_threshold_mismatch (mV, 20 samples) | 340 to 460 | 366.9 to 429.3 | | | schematic | met |
+| det_false_trip, det_false_trip_mismatch | 0 | 0, 0 in 20 samples | 0 | 0 | schematic | met |
+| det_current (uA) | at most 40 | 24.4 | 22.8 | 26.0 | schematic | met |
+| det_headroom, det_headroom_enable, det_headroom_driven (mV) | at least 150 | 269, 269, 322 | 251, 251, 303 | 280, 280, 331 | schematic | met |
+| det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
+| buffer_swing (% of VDD) | at least 80 | 101.4 | 83.1 | 96.8 | extracted core and bias | met |
+| duty_settling (%) | at most 1 | 0.31 | 0.04 | 0.17 | extracted core and bias | met |
+| lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
+| core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.917 | 1.976 | 1.661 | Magic's flat netlist, bench bias | met |
+| tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
-The last line of `signoff run` is SIGNOFF OPEN while every miss stands in
-signoff/pending. Only SIGNOFF PASS is signed off, and this IP is not.
+Both drawn cells pass DRC, LVS and extraction in their own configurations.
+The last line of `signoff run signoff/bawosc.toml` is SIGNOFF OPEN while
+model_agreement stands in signoff/pending, and the pending list also holds
+the open records and parts (the model, swing under mismatch at slow and at
+the slow crossing with best-case passives, the extracted R8 seed record).
+Only SIGNOFF PASS is signed off, and this IP is not.
 
 ## Use
 
