@@ -109,6 +109,13 @@ records: rtl extracted
 record-r6: rtl extracted
 	$(PYTHON) scripts/cpu_time.py
 
+# The duty and pushing benches start from these seeds, so they are made
+# again whenever the core, the bias or the resonator changes (duty_settling
+# fails on a stale seed).
+.PHONY: seeds
+seeds: rtl extracted
+	$(PYTHON) scripts/seeds.py
+
 # ----------------------------------------------------------------------------
 # Own layout rules on the drawn cells
 # ----------------------------------------------------------------------------

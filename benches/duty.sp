@@ -5,14 +5,15 @@
 .include $ROOT/benches/iref.spice
 .include $ROOT/benches/harness.spice
 
+.include $ROOT/benches/seeds.spice
+
 * ---------------------------------------------------------------------------
 * Supply, controls and oscillator
 * ---------------------------------------------------------------------------
 
 * The resonator is seeded 100 ns after the enable edge, once the bias and
-* the pads' common mode are up. A first pass seeds 10 V, extrapolates the
-* settled amplitude from two points of its envelope and scales the seed to
-* it. The second pass is read.
+* the pads' common mode are up, at the corner's settled amplitude from
+* seeds.spice.
 Vsup    vsup   0      {vdd}
 Rsup    vsup   vdd    0.5
 Venable en0    0      pwl(0 0 2n 0 2.1n {vdd})
@@ -24,119 +25,91 @@ Rdeten  deten0 det_en 1k
 Cdet    det    0      2f
 Vhalf   half   0      {vdd/2}
 
-Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed={seed} tseed=100n
-.param  seed = 10
+Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed={settled_seed} tseed=100n
 
 .option method=trap
 .tran 1p 180n 0 4p
 
 .control
 set num_threads=1
-save v(clk) v(clkb) v(half) v(xp) v(xn) v(xosc.xres.nm2) v(xosc.xres.nm3)
+save v(clk) v(clkb) v(half) v(xp) v(xn)
 
 * ---------------------------------------------------------------------------
-* First pass, settled amplitude and seed
+* Amplitude change, duty cycle and swing over the last 20 ns
 * ---------------------------------------------------------------------------
 
-* The envelope of a current-limited oscillator relaxes to its settled
-* amplitude with the resonator's own time constant, 2 Lm/Rm = 2 Q sqrt(Lm Cm)
-* of bvd.spice, so two points 25 ns apart give the settled amplitude.
 run
 let diff = v(xp) - v(xn)
-let motional = v(xosc.xres.nm2) - v(xosc.xres.nm3)
-meas tran second pp diff from=145n to=155n
-meas tran third pp diff from=170n to=180n
-meas tran cm pp motional from=170n to=180n
-let found = length(second) + length(third) + length(cm)
-if found = 3
-  let tau = 2*1000*sqrt(82.91e-9*50e-15)
-  let ratio = exp(-25e-9/tau)
-  let settled = third + (third - second)*ratio/(1 - ratio)
-  let newseed = cm/2*settled/third
-  let estimate = 500*settled
-  echo "settled_amplitude_mv = $&estimate"
-  echo "seed_v = $&newseed"
-  alterparam seed = $&newseed
-  reset
-  destroy all
-
-* ---------------------------------------------------------------------------
-* Second pass, amplitude change, duty cycle and swing over the last 20 ns
-* ---------------------------------------------------------------------------
-
-  run
-  let diff = v(xp) - v(xn)
-  meas tran early pp diff from=160n to=165n
-  meas tran late pp diff from=175n to=180n
-  if length(early) > 0
-    if length(late) > 0
-      let change = 100*abs(late - early)/early
-      echo "amplitude_change_pct = $&change"
-    end
+meas tran early pp diff from=160n to=165n
+meas tran late pp diff from=175n to=180n
+if length(early) > 0
+  if length(late) > 0
+    let change = 100*abs(late - early)/early
+    echo "amplitude_change_pct = $&change"
   end
+end
 
-  * The high time is taken from the first rising and first falling crossing
-  * after the window opens, wrapped by one period where the fall comes
-  * first, and averaged with the same pair 40 periods later.
-  meas tran pr1 when v(clk)=v(half) rise=1 td=160n
-  meas tran pr2 when v(clk)=v(half) rise=41 td=160n
-  meas tran pf1 when v(clk)=v(half) fall=1 td=160n
-  meas tran pf2 when v(clk)=v(half) fall=41 td=160n
-  meas tran nr1 when v(clkb)=v(half) rise=1 td=160n
-  meas tran nr2 when v(clkb)=v(half) rise=41 td=160n
-  meas tran nf1 when v(clkb)=v(half) fall=1 td=160n
-  meas tran nf2 when v(clkb)=v(half) fall=41 td=160n
+* The high time is taken from the first rising and first falling crossing
+* after the window opens, wrapped by one period where the fall comes
+* first, and averaged with the same pair 40 periods later.
+meas tran pr1 when v(clk)=v(half) rise=1 td=160n
+meas tran pr2 when v(clk)=v(half) rise=41 td=160n
+meas tran pf1 when v(clk)=v(half) fall=1 td=160n
+meas tran pf2 when v(clk)=v(half) fall=41 td=160n
+meas tran nr1 when v(clkb)=v(half) rise=1 td=160n
+meas tran nr2 when v(clkb)=v(half) rise=41 td=160n
+meas tran nf1 when v(clkb)=v(half) fall=1 td=160n
+meas tran nf2 when v(clkb)=v(half) fall=41 td=160n
 
-  let found = length(pr1) + length(pr2) + length(pf1) + length(pf2)
-  let found = found + length(nr1) + length(nr2) + length(nf1) + length(nf2)
-  if found = 8
-    let period = (pr2 - pr1)/40
-    let high   = (pf1 + pf2 - pr1 - pr2)/2
-    if high < 0
-      let high = high + period
-    end
-    let dclk  = 100*high/period
-    let period = (nr2 - nr1)/40
-    let high   = (nf1 + nf2 - nr1 - nr2)/2
-    if high < 0
-      let high = high + period
-    end
-    let dclkb = 100*high/period
-    echo "duty_clk_pct = $&dclk"
-    echo "duty_clkb_pct = $&dclkb"
-    let worst = dclk
-    if abs(dclkb - 50) > abs(dclk - 50)
-      let worst = dclkb
-    end
-    echo "duty_pct = $&worst"
+let found = length(pr1) + length(pr2) + length(pf1) + length(pf2)
+let found = found + length(nr1) + length(nr2) + length(nf1) + length(nf2)
+if found = 8
+  let period = (pr2 - pr1)/40
+  let high   = (pf1 + pf2 - pr1 - pr2)/2
+  if high < 0
+    let high = high + period
   end
-
-  * swing, highest low level and lowest high level of CLK and CLKB
-  meas tran plow min v(clk) from=160n to=180n
-  meas tran phigh max v(clk) from=160n to=180n
-  meas tran nlow min v(clkb) from=160n to=180n
-  meas tran nhigh max v(clkb) from=160n to=180n
-  meas tran halfref avg v(half) from=160n to=180n
-  let found = length(plow) + length(phigh) + length(nlow) + length(nhigh)
-  let found = found + length(halfref)
-  if found = 5
-    let low  = plow
-    if nlow > plow
-      let low = nlow
-    end
-    let high = phigh
-    if nhigh < phigh
-      let high = nhigh
-    end
-    let lowpct  = 50*low/halfref
-    let highpct = 50*high/halfref
-    echo "swing_low_v = $&low"
-    echo "swing_high_v = $&high"
-    echo "swing_low_pct = $&lowpct"
-    echo "swing_high_pct = $&highpct"
-    let span = highpct - lowpct
-    echo "swing_pct = $&span"
+  let dclk  = 100*high/period
+  let period = (nr2 - nr1)/40
+  let high   = (nf1 + nf2 - nr1 - nr2)/2
+  if high < 0
+    let high = high + period
   end
+  let dclkb = 100*high/period
+  echo "duty_clk_pct = $&dclk"
+  echo "duty_clkb_pct = $&dclkb"
+  let worst = dclk
+  if abs(dclkb - 50) > abs(dclk - 50)
+    let worst = dclkb
+  end
+  echo "duty_pct = $&worst"
+end
+
+* swing, highest low level and lowest high level of CLK and CLKB
+meas tran plow min v(clk) from=160n to=180n
+meas tran phigh max v(clk) from=160n to=180n
+meas tran nlow min v(clkb) from=160n to=180n
+meas tran nhigh max v(clkb) from=160n to=180n
+meas tran halfref avg v(half) from=160n to=180n
+let found = length(plow) + length(phigh) + length(nlow) + length(nhigh)
+let found = found + length(halfref)
+if found = 5
+  let low  = plow
+  if nlow > plow
+    let low = nlow
+  end
+  let high = phigh
+  if nhigh < phigh
+    let high = nhigh
+  end
+  let lowpct  = 50*low/halfref
+  let highpct = 50*high/halfref
+  echo "swing_low_v = $&low"
+  echo "swing_high_v = $&high"
+  echo "swing_low_pct = $&lowpct"
+  echo "swing_high_pct = $&highpct"
+  let span = highpct - lowpct
+  echo "swing_pct = $&span"
 end
 .endc
 .end

@@ -4,6 +4,7 @@
 .include $ROOT/benches/bvd.spice
 .include $ROOT/benches/iref.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/seeds.spice
 
 .param vrun=1.2
 
@@ -17,10 +18,13 @@ Vdeten  deten0 0    0
 Rdeten  deten0 det_en 1k
 Cdet    det   0     2f
 
-Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=10 tseed=2n
+* The resonator is seeded at the settled amplitude once the bias is up, so
+* the frequency is read on a settled oscillator. The seed follows the run
+* supply through vdd.
+Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed={pushing_seed} tseed=100n
 
 .option method=trap
-.tran 1p 500n 0 4p
+.tran 1p 250n 0 4p
 
 * The reference source follows vdd, so vdd moves with the run supply too.
 .control

@@ -12,6 +12,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import CIRCUIT  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "runs" / "crossings.txt"
 SIGNOFF = "signoff/bawosc.toml"
@@ -126,7 +129,7 @@ def write_record(results, wall_minutes, jobs):
         "crossings: shortest bench of each block at the crossings of the ranges",
         "",
         f"date      {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
-        f"circuit   extracted core and bias (merged copies), schematic detector and buffer at commit {commit}{' with uncommitted changes' if dirty else ''}",
+        f"circuit   {CIRCUIT} at commit {commit}{' with uncommitted changes' if dirty else ''}",
         "command   make crossings (scripts/crossings.py), one signoff sim a bench and crossing",
         f"run time  {wall_minutes:.1f} min wall, {jobs} runs at a time",
         "",
