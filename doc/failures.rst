@@ -313,3 +313,20 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - The patch also enlarges the caps in the layout's size table, and the
        caps grow outward from fixed inner edges so the larger ones still
        extract cleanly. Its entry rebuilds the GDS.
+   * - Typical wakes on the extracted core from +0.3 mV and -0.3 mV seeds
+       started at 0.931 and 0.965 us, 3.6 % apart
+     - The pair rows were not mirror images about the XP-XN axis. XP's drain
+       track ran 0.58 um from TAIL and XN's more than 1 um away, the gate
+       lines of each pair sat at different heights, and the buses reached
+       different lengths. The common-mode and tail steps at enable then
+       gave a differential kick comparable with the seed. A wiring
+       capacitance differed from its mirror image by up to 1.29 fF (XN to
+       gn1 against XP to gn2).
+     - Each pair is drawn as two halves that are mirror images with XP and
+       XN swapped (NMOS ABBA and BAAB, PMOS AABBBB and AAAABB, both
+       common-centroid). Drain tracks and gate lines change sides in one
+       crossing on the axis, the bias straps are mirrored pairs, VBN forks
+       round the NMOS row, and a VDD plate over the PMOS crossing balances
+       its two layers. The pair_symmetry row holds the largest difference
+       to 0.05 fF. It reads 0.037 fF, set by a resistor body that the
+       extraction leaves unnamed, and every named pair is within 0.027 fF.

@@ -192,11 +192,15 @@ def row_width(length, fingers):
     return 0.68 + fingers * length + (fingers - 1) * 0.38
 
 
-def mos_row(drawing, kind, x0, y0, finger_w, length, fingers):
-    """One multi-finger PCell with its Activ from (x0, y0)."""
+def mos_row(drawing, kind, x0, y0, finger_w, length, fingers, mirrored=False):
+    """One multi-finger PCell with its Activ from (x0, y0), mirrored in x if asked."""
     params = {"w": f"{finger_w * fingers:.4f}u", "l": f"{length:g}u", "ng": str(fingers)}
-    drawing.pcell(kind, params, x0, y0)
-    return row_width(length, fingers)
+    width = row_width(length, fingers)
+    if mirrored:
+        drawing.pcell(kind, params, x0 + width, y0, db.DTrans.M90)
+    else:
+        drawing.pcell(kind, params, x0, y0)
+    return width
 
 
 def strip_via(drawing, x, y, height=0.29):
@@ -208,6 +212,25 @@ def strip_via(drawing, x, y, height=0.29):
 def thin_gate_contact(drawing, x_gate, length, y_edge, direction):
     """Contact on a short finger beyond the Activ edge at y_edge (direction +1 above, -1 below)."""
     return gate_pad(drawing, x_gate, length, y_edge, direction, reach=0.38)
+
+
+def crossing(drawing, y_left, y_right, width):
+    """Two line pairs trading places on the axis.
+
+    The line that ends at -0.45 um at y_left joins the one that starts at
+    +0.45 um at y_right through a Metal2 jog on the axis. The other two ends
+    join on Metal3 over that jog, from vias 0.6 um off the axis.
+    """
+    half = width / 2
+    low, high = sorted((y_left, y_right))
+    drawing.box(METAL[2], -0.45, y_left - half, 0.15, y_left + half)
+    drawing.box(METAL[2], -0.15, low, 0.15, high)
+    drawing.box(METAL[2], -0.15, y_right - half, 0.45, y_right + half)
+    drawing.box(METAL[3], -0.75, y_right - half, 0.15, y_right + half)
+    drawing.box(METAL[3], -0.15, low, 0.15, high)
+    drawing.box(METAL[3], -0.15, y_left - half, 0.75, y_left + half)
+    drawing.cut(VIA[2], -0.6, y_right, 0.19)
+    drawing.cut(VIA[2], 0.6, y_left, 0.19)
 
 
 # ----------------------------------------------------------------------------
@@ -314,11 +337,12 @@ def draw_core(layout):
             d.box(METAL[2], line_x[0], center - 0.3, line_x[1], center + 0.3)
 
     # straps over the array
-    strap = {"VT": (-1.0, 0.6), "VTB": (1.0, 0.6), "TAIL": (3.3, 0.8), "VSS": (8.0, 0.8)}
+    # straps in mirrored pairs
+    strap = {"VT": (1.0, 0.6), "VTB": (2.15, 0.6), "TAIL": (3.3, 0.8), "VSS": (8.0, 0.8)}
     bottom_edge = tail_ring[1] - ring_w - 0.1
     pair_y = tail_ring[3] + ring_w + 0.4
     for net, (x, width) in strap.items():
-        for sign in ((-1, 1) if net in ("TAIL", "VSS") else (1,)):
+        for sign in (-1, 1):
             xc = sign * x
             lines = gate_lines.get(net) or sd_lines[net]
             top = max(lines) + 0.3
@@ -338,38 +362,40 @@ def draw_core(layout):
                 for dx in ((-0.21, 0.21) if width > 0.7 else (0.0,)):
                     d.cut(VIA[2], xc + dx, center, 0.19)
     d.label(3, "VT", -1.0, bottom_edge + 0.2)
-    d.label(3, "VTB", 1.0, bottom_edge + 0.2)
+    d.label(3, "VTB", -2.15, bottom_edge + 0.2)
     d.label(1, "VSS", 0.0, tail_ring[1] - ring_w / 2)
 
     # NMOS pair
-    # BAAB BAAB: the shared diffusions between A and B are TAIL, so each pad
-    # gets six drain diffusions once the PMOS row is counted.
+    # ABBA on the left and BAAB on the right, each half on its own diffusion,
+    # so the row maps onto itself when XP and XN trade places and A and B keep
+    # one centroid. On each side the pad's own drains take the top track and
+    # the other drain the middle one. The two drain nets and the two gate
+    # nets change sides in a crossing on the axis, where one net stays on
+    # Metal2 and the other climbs to Metal3 over it.
     n_w, n_l = s["nmos_finger_w"], 0.13
-    n_fingers = 2 * s["nmos_fingers"]
-    n_width = row_width(n_l, n_fingers)
-    nx0 = -n_width / 2
-    mos_row(d, "nmos", nx0, pair_y, n_w, n_l, n_fingers)
+    n_half = row_width(n_l, s["nmos_fingers"])
+    n_gap = 1.0
     n_top = pair_y + n_w
-    track = {"TAIL": pair_y + 0.17, "XP": pair_y + 0.75, "XN": pair_y + n_w - 0.17}
-    # The two gate lines sit 0.7 um apart, because their coupling loads each
-    # divider twice over.
-    g1, g2 = n_top + 0.38, n_top + 1.48
-    for index in range(n_fingers + 1):
-        net = "TAIL" if index % 2 else ("XN" if index % 4 == 0 else "XP")
-        strip_via(d, strip_center(nx0, n_l, index), track[net])
-    for index in range(n_fingers):
-        x = gate_left(nx0, n_l, index)
-        center = thin_gate_contact(d, x, n_l, n_top, +1)
-        if index % 4 in (1, 2):
-            d.cut(VIA[1], x + n_l / 2, g1, 0.19)
-        else:
-            d.box(METAL[1], x + n_l / 2 - 0.145, center, x + n_l / 2 + 0.145, g2 + 0.2)
-            d.cut(VIA[1], x + n_l / 2, g2, 0.19)
+    track = {"TAIL": pair_y + 0.17, "middle": pair_y + 0.75, "top": pair_y + n_w - 0.17}
+    g_near, g_far = n_top + 0.38, n_top + 1.48
+    n_sides = {-1: -n_gap / 2 - n_half, 1: n_gap / 2}
+    for sign, x0 in n_sides.items():
+        mos_row(d, "nmos", x0, pair_y, n_w, n_l, s["nmos_fingers"], sign > 0)
+        for index, net in enumerate(("top", "TAIL", "middle", "TAIL", "top")):
+            strip_via(d, strip_center(x0, n_l, index), track[net])
+        for index in range(s["nmos_fingers"]):
+            x = gate_left(x0, n_l, index)
+            center = thin_gate_contact(d, x, n_l, n_top, +1)
+            if index in (0, 3):
+                d.cut(VIA[1], x + n_l / 2, g_near, 0.19)
+            else:
+                d.box(METAL[1], x + n_l / 2 - 0.145, center, x + n_l / 2 + 0.145, g_far + 0.2)
+                d.cut(VIA[1], x + n_l / 2, g_far, 0.19)
     island = row_width(n_l, 1)
-    pair_ring = (-4.0, tail_ring[3] + ring_w, 4.0, n_top + 2.0)
+    pair_ring = (-4.6, tail_ring[3] + ring_w, 4.6, n_top + 2.0)
     for sign in (-1, 1):
-        x0 = sign * (n_width / 2 + 0.3) - (island if sign < 0 else 0)
-        mos_row(d, "nmos", x0, pair_y, n_w, n_l, 1)
+        x0 = sign * (n_gap / 2 + n_half + 0.3) - (island if sign < 0 else 0)
+        mos_row(d, "nmos", x0, pair_y, n_w, n_l, 1, sign > 0)
         x = gate_left(x0, n_l, 0)
         center = thin_gate_contact(d, x, n_l, n_top, +1)
         for index in (0, 1):
@@ -379,82 +405,107 @@ def draw_core(layout):
         inner = x0 + island - 0.07 if sign < 0 else x0 + 0.07
         d.box(METAL[1], outer, center - 0.16, inner, center + 0.16)
     d.ring(*pair_ring, ring_w, p_type=True, sides="lrt")
-    d.box(METAL[2], -3.7, track["TAIL"] - 0.17, 3.7, track["TAIL"] + 0.17)
+    # The TAIL track stops short of the axis, so the crossing above it sees
+    # no TAIL on either layer.
+    for sign in (-1, 1):
+        d.box(METAL[2], sign * 0.9, track["TAIL"] - 0.17, sign * 3.7, track["TAIL"] + 0.17)
     # The caps keep their inner edges, so a larger cap grows outward and the
     # pad buses move with it.
     cap_inner = {"cn": 9.1, "cp": 7.1}
     outer = max(cap_inner["cn"] + s["cn_side"], cap_inner["cp"] + s["cp_side"]) + 0.6
     bus_x = outer - 0.6
-    d.box(METAL[2], -bus_x - 0.3, track["XP"] - 0.17, nx0 + 3.4, track["XP"] + 0.17)
-    d.box(METAL[2], nx0 - 0.05, track["XN"] - 0.17, bus_x + 0.3, track["XN"] + 0.17)
     landing_n = 4.88
-    first_a = gate_left(nx0, n_l, 1) + n_l / 2
-    last_b = gate_left(nx0, n_l, n_fingers - 1) + n_l / 2
-    d.box(METAL[2], first_a - 0.2, g1 - 0.15, landing_n + 0.31, g1 + 0.15)
-    d.box(METAL[2], -landing_n - 0.31, g2 - 0.15, last_b + 0.2, g2 + 0.15)
-    d.via(2, 4, -bus_x, track["XP"], 0.5, 0.34)
-    d.via(2, 4, bus_x, track["XN"], 0.5, 0.34)
+    far_end = strip_center(n_sides[1], n_l, 2) + 0.2
+    near_end = gate_left(n_sides[1], n_l, 3) + n_l / 2 + 0.2
+    for sign in (-1, 1):
+        d.box(METAL[2], sign * 0.45, track["middle"] - 0.17, sign * far_end, track["middle"] + 0.17)
+        d.box(METAL[2], sign * 0.45, g_near - 0.15, sign * near_end, g_near + 0.15)
+        d.box(METAL[2], sign * 0.45, g_far - 0.15, sign * (landing_n + 0.31), g_far + 0.15)
+        d.box(METAL[2], sign * 0.45, track["top"] - 0.17, sign * (bus_x + 0.3), track["top"] + 0.17)
+    crossing(d, track["middle"], track["top"], 0.34)
+    crossing(d, g_near, g_far, 0.3)
+    d.via(2, 4, -bus_x, track["top"], 0.5, 0.34)
+    d.via(2, 4, bus_x, track["top"], 0.5, 0.34)
 
     # PMOS pair
-    # ABBA ABBA ABBA, sources on the ntap ring above, gates contacted below.
+    # AABBBB on the left and AAAABB on the right, sources on the ntap ring
+    # above and gates contacted below. The inner fingers sit 1.5 finger
+    # pitches off the axis, which puts both centroids on it. Each side's pad
+    # drain takes the low track and the near gate line carries the gate of
+    # the other drain, and both swap sides in a crossing as in the NMOS row.
     p_w, p_l = s["pmos_finger_w"], 0.13
-    p_fingers = 2 * s["pmos_fingers"]
-    p_width = row_width(p_l, p_fingers)
-    px0 = -p_width / 2
+    p_half = row_width(p_l, s["pmos_fingers"])
+    p_gap = 2 * (1.5 * finger_pitch(p_l) - p_l / 2 - 0.34)
     resistor_y = pair_ring[3] + ring_w + 1.6
     rp_y = resistor_y + s["rn_l"] + 1.6
     rp_top = rp_y + s["rp_l"]
     py0 = rp_top + 4.0
-    mos_row(d, "pmos", px0, py0, p_w, p_l, p_fingers)
     p_top = py0 + p_w
-    nwell_ring = (-5.0, py0 - 2.1, 5.0, p_top + 0.6)
+    nwell_ring = (-5.5, py0 - 2.1, 5.5, p_top + 0.6)
     d.ring(*nwell_ring, ring_w, p_type=False)
     d.box(NWELL, nwell_ring[0] - ring_w - 0.24, nwell_ring[1] - ring_w - 0.24,
           nwell_ring[2] + ring_w + 0.24, nwell_ring[3] + ring_w + 0.24)
-    ptrack = {"XP": py0 + 0.4, "XN": py0 + 1.9}
-    pg1, pg2 = py0 - 0.38, py0 - 1.48
-    for index in range(p_fingers + 1):
-        xs = strip_center(px0, p_l, index)
-        if index % 2:
-            d.box(METAL[1], xs - 0.08, p_top, xs + 0.08, nwell_ring[3])
-        else:
-            strip_via(d, xs, ptrack["XP" if index % 4 == 0 else "XN"])
-    for index in range(p_fingers):
-        x = gate_left(px0, p_l, index)
-        center = thin_gate_contact(d, x, p_l, py0, -1)
-        if index % 4 in (0, 3):
-            d.cut(VIA[1], x + p_l / 2, pg1, 0.19)
-        else:
-            d.box(METAL[1], x + p_l / 2 - 0.145, pg2 - 0.2, x + p_l / 2 + 0.145, center)
-            d.cut(VIA[1], x + p_l / 2, pg2, 0.19)
+    ptrack = {"low": py0 + 0.4, "high": py0 + 1.9}
+    p_near, p_far = py0 - 0.38, py0 - 1.48
+    # left side, from the outside in
+    p_drains = ("low", "high", "high")
+    p_gates = ("far", "far", "near", "near", "near", "near")
+    p_sides = {-1: -p_gap / 2 - p_half, 1: p_gap / 2}
+    for sign, x0 in p_sides.items():
+        mos_row(d, "pmos", x0, py0, p_w, p_l, 2 * len(p_drains), sign > 0)
+        drains = p_drains if sign < 0 else p_drains[::-1]
+        gates = p_gates if sign < 0 else p_gates[::-1]
+        for index in range(2 * len(p_drains) + 1):
+            xs = strip_center(x0, p_l, index)
+            if index % 2 == 0:
+                d.box(METAL[1], xs - 0.08, p_top, xs + 0.08, nwell_ring[3])
+            else:
+                strip_via(d, xs, ptrack[drains[index // 2]])
+        for index, line in enumerate(gates):
+            x = gate_left(x0, p_l, index)
+            center = thin_gate_contact(d, x, p_l, py0, -1)
+            if line == "near":
+                d.cut(VIA[1], x + p_l / 2, p_near, 0.19)
+            else:
+                d.box(METAL[1], x + p_l / 2 - 0.145, p_far - 0.2, x + p_l / 2 + 0.145, center)
+                d.cut(VIA[1], x + p_l / 2, p_far, 0.19)
     for sign in (-1, 1):
-        x0 = sign * (p_width / 2 + 0.3) - (island if sign < 0 else 0)
-        mos_row(d, "pmos", x0, py0, p_w, p_l, 1)
+        x0 = sign * (p_gap / 2 + p_half + 0.3) - (island if sign < 0 else 0)
+        mos_row(d, "pmos", x0, py0, p_w, p_l, 1, sign > 0)
         x = gate_left(x0, p_l, 0)
         center = thin_gate_contact(d, x, p_l, py0, -1)
         d.box(METAL[1], x + p_l / 2 - 0.145, nwell_ring[1], x + p_l / 2 + 0.145, center)
         for index in (0, 1):
             xs = strip_center(x0, p_l, index)
             d.box(METAL[1], xs - 0.08, p_top, xs + 0.08, nwell_ring[3])
-    d.box(METAL[2], -bus_x - 0.3, ptrack["XP"] - 0.3, px0 + p_width + 0.1, ptrack["XP"] + 0.3)
-    d.box(METAL[2], px0 + 0.05, ptrack["XN"] - 0.3, bus_x + 0.3, ptrack["XN"] + 0.3)
     landing_p = 5.9
-    d.box(METAL[2], -3.0, pg1 - 0.15, landing_p + 0.31, pg1 + 0.15)
-    last_b = gate_left(px0, p_l, p_fingers - 2) + p_l / 2
-    d.box(METAL[2], -landing_p - 0.31, pg2 - 0.15, last_b + 0.2, pg2 + 0.15)
-    d.via(2, 4, -bus_x, ptrack["XP"], 0.5, 0.6)
-    d.via(2, 4, bus_x, ptrack["XN"], 0.5, 0.6)
+    high_end = strip_center(p_sides[1], p_l, 3) + 0.3
+    far_end = gate_left(p_sides[1], p_l, 5) + p_l / 2 + 0.2
+    for sign in (-1, 1):
+        d.box(METAL[2], sign * 0.45, ptrack["low"] - 0.3, sign * (bus_x + 0.3), ptrack["low"] + 0.3)
+        d.box(METAL[2], sign * 0.45, ptrack["high"] - 0.3, sign * high_end, ptrack["high"] + 0.3)
+        d.box(METAL[2], sign * 0.45, p_near - 0.15, sign * (landing_p + 0.31), p_near + 0.15)
+        d.box(METAL[2], sign * 0.45, p_far - 0.15, sign * far_end, p_far + 0.15)
+    crossing(d, ptrack["low"], ptrack["high"], 0.6)
+    crossing(d, p_far, p_near, 0.3)
+    # A VDD plate on Metal4 over the drain crossing gives the Metal3 half the
+    # capacitance that the Metal2 half takes from the NWell below.
+    plate_x = 0.2
+    d.box(METAL[4], -plate_x, ptrack["low"] - 0.3, plate_x, nwell_ring[3] + ring_w / 2 + 0.2)
+    d.via(1, 4, 0.0, nwell_ring[3] + ring_w / 2, 0.6, 0.4)
+    d.via(2, 4, -bus_x, ptrack["low"], 0.5, 0.6)
+    d.via(2, 4, bus_x, ptrack["low"], 0.5, 0.6)
     d.label(1, "VDD", 0.0, nwell_ring[3] + ring_w / 2)
 
     # coupling capacitors
     # The top plate is on the gate, so the bottom plate's substrate
     # capacitance loads the pad instead of the divider.
     left_edge = -outer
-    cn_center, cp_center = (pair_y + n_top + 2.0) / 2, (pg2 + pg1) / 2 + 0.3
+    cn_center, cp_center = (pair_y + n_top + 2.0) / 2, (p_far + p_near) / 2 + 0.3
     caps = []
     for side, inner_x, center, landing, g_left, g_right in (
-            (s["cn_side"], cap_inner["cn"], cn_center, landing_n, g2, g1),
-            (s["cp_side"], cap_inner["cp"], cp_center, landing_p, pg2, pg1)):
+            (s["cn_side"], cap_inner["cn"], cn_center, landing_n, g_far, g_far),
+            (s["cp_side"], cap_inner["cp"], cp_center, landing_p, p_near, p_near)):
         for sign, gate_y in ((-1, g_left), (1, g_right)):
             mim_x = -(inner_x + side) if sign < 0 else inner_x
             mim_y = center - side / 2
@@ -497,7 +548,8 @@ def draw_core(layout):
     rp_low, rp_high = rp_y - 0.28, rp_top + 0.28
     rn_high = resistor_y + s["rn_l"] + 0.28
     rc_high = resistor_y + s["rc_l"] + 0.28
-    for sign, pad, gate_n, gate_p in ((-1, "XP", g2, pg2), (1, "XN", g1, pg1)):
+    for sign in (-1, 1):
+        gate_n, gate_p = g_far, p_near
         rc, rn, rp, dummy = (sign * columns[name] for name in ("RC", "RN", "RP", "DUMMY"))
         # pad end of RC
         d.cut(VIA[1], rc, low, 0.19)
@@ -534,7 +586,16 @@ def draw_core(layout):
         d.box(METAL[2], x1 - 0.15, rc_high - 0.15, x2 + 0.15, rc_high + 0.15)
     d.box(METAL[2], -columns["RN"] - 0.15, rn_high - 0.15, columns["RN"] + 0.15, rn_high + 0.15)
     d.via(2, 4, 0.0, rn_high, 0.6, 0.3)
-    d.box(METAL[4], -0.3, bottom_edge, 0.3, rn_high + 0.15)
+    # VBN forks round the NMOS row, because on the axis it would lie over the
+    # Metal3 half of each crossing and load one side only.
+    fork_low, fork_high = pair_y - 0.7, pair_ring[3] + ring_w + 0.5
+    leg_x = 2.4
+    d.box(METAL[4], -0.3, bottom_edge, 0.3, fork_low + 0.15)
+    d.box(METAL[4], -leg_x - 0.3, fork_low - 0.15, leg_x + 0.3, fork_low + 0.15)
+    d.box(METAL[4], -leg_x - 0.3, fork_high - 0.15, leg_x + 0.3, fork_high + 0.15)
+    for sign in (-1, 1):
+        d.box(METAL[4], sign * (leg_x - 0.3), fork_low - 0.15, sign * (leg_x + 0.3), fork_high + 0.15)
+    d.box(METAL[4], -0.3, fork_high - 0.15, 0.3, rn_high + 0.15)
     d.label(4, "VBN", 0.0, bottom_edge + 0.2)
     return d.cell
 

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# test_pair_symmetry.py: XP/XN mirror capacitance script on small netlists
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "pair_symmetry.py"
+CASES = ROOT / "tests" / "cases"
+
+
+def run(path):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+
+
+def figure(result):
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^pair_asymmetry_ff = (\S+)$", result.stdout, re.MULTILINE)
+    assert match, result.stdout
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_known_asymmetry():
+    # XP-tail sums 1.5f and 100a against 1.2e-15 on XN-tail
+    result = run(CASES / "pair_asymmetric.spice")
+    assert figure(result) == pytest.approx(0.4, abs=1e-3)
+    assert re.search(r"^# worst pair tail-XP 1\.6000 fF, image tail-XN 1\.2000 fF", result.stdout, re.MULTILINE)
+
+
+def test_order_does_not_matter():
+    first = run(CASES / "pair_worst_first.spice")
+    last = run(CASES / "pair_worst_last.spice")
+    assert figure(first) == pytest.approx(0.3, abs=1e-3)
+    assert figure(last) == pytest.approx(0.3, abs=1e-3)
+    assert "gn2" in first.stdout.splitlines()[1] and "gn2" in last.stdout.splitlines()[1]
+
+
+def test_symmetric_netlist_gives_zero():
+    assert figure(run(CASES / "pair_symmetric.spice")) == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["no_such_netlist.spice", "pair_garbled.spice", "pair_no_pads.spice"])
+def test_bad_input_fails(name):
+    result = run(CASES / name)
+    assert result.returncode != 0
+    assert "pair_asymmetry_ff" not in result.stdout
