@@ -265,6 +265,24 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        capacitance.
      - Only dummies with every terminal on their bulk are dropped. Those on
        a signal net are merged and kept.
+   * - The pushing bench read its frequencies on an oscillator that was
+       still growing
+     - It seeded 10 V at 2 ns, before the bias was up, and read 400 to
+       500 ns. The amplitude there was 0.41 to 0.49 V and still rising,
+       and the frequency falls by about 8 ppm between 0.26 and 0.46 V.
+     - Each supply's run is seeded at its own settled amplitude 100 ns
+       after enable and read from 150 to 250 ns. The envelope dips by up
+       to 6 % 50 ns after the seed and is within 0.5 % of settled at
+       250 ns, and the frequency moves by at most 3 ppm across the window.
+   * - One ``.ci/run`` on a clean clone took 37.2 min, against 30 min
+     - The duty bench ran a first pass at every one of its 63 runs to find
+       the settled amplitude, and the sign-off starts the benches in the
+       order of the specification's rows, so pushing (10.7 min) ran alone
+       after the last duty run.
+     - The settled seeds are a generated table (``make seeds``), so each
+       duty run is one pass (about 55 s against 135 s), and pushing runs
+       250 ns a supply instead of 500 ns (4.0 min against 10.7). A stale
+       table shows in duty_settling.
    * - Typical wakes from +0.3 mV and -0.3 mV seeds on the extracted core
        differ by 3.63 % in start-up, against 3 %
      - The boost release moved by one 31 ns sequencer clock. The drawn pair
