@@ -391,8 +391,12 @@ the typical corner unless a corner is named.
        first. Missed on the extracted core and bias at commit af413e5:
        start-up 0.931 against 0.965 us (3.63 %, limit 3 %), one 31 ns
        release clock apart, with the amplitudes equal to 0.01 %. The drawn
-       pair rows are not mirror-symmetric about the XP-XN axis.
-     - r8_seeds (``make record-r8``), listed as record_r8_extracted
+       pair rows were not mirror-symmetric about the XP-XN axis. Met at
+       commit 6d3c4c0 on the core redrawn as its own mirror image: both
+       wakes start up at 0.959 us with 469.8 mV, and release the boost on
+       the same clock.
+     - r8_seeds (``make record-r8``); CI: pair_symmetry row of the drawn
+       core
    * - Lm
      - 2 ps typical run on the extracted core and bias.
      - Met. 2.5299 GHz with 82.92 nH, so Lm is now 82.91 nH.

@@ -287,7 +287,9 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        differ by 3.63 % in start-up, against 3 %
      - The boost release moved by one 31 ns sequencer clock. The drawn pair
        rows are not mirror-symmetric about the XP-XN axis.
-     - Not fixed. Listed as record_r8_extracted in signoff/pending.
+     - The pair is drawn as its own mirror image (see the layout section).
+       Both wakes now start up at 0.959 us (record r8_seeds at commit
+       6d3c4c0).
 
 5 Layout
 ========
