@@ -163,7 +163,8 @@ below.
        from 52.2 to 49.8 %.
      - dishonest figure
      - The duty bench is seeded at each corner's settled amplitude, 100 ns
-       after enable, from a first short pass (see L4).
+       after enable (see L4). The seeds were first found by a short first
+       pass in every run, and are now a table made by ``make seeds``.
      - CI: duty_settling row, amplitude change across the read window.
    * - B4
      - Duty is taken at VDD/2. At slow a divider threshold at 0.45 VDD sees
@@ -323,7 +324,9 @@ the merged netlists. It gave the findings below.
      - The whole run on a clean clone had not been timed, and the two-pass
        duty bench brings 63 duty runs to about 125 CPU-min.
      - record gap
-     - ``.ci/run`` timed on a clean clone.
+     - ``.ci/run`` timed on a clean clone (37.2 min). The settled seeds
+       are now a generated table, so each duty run is one pass, and
+       pushing is seeded and runs half as long.
      - Record ``ci_time``.
 
 3 Review runs
