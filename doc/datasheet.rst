@@ -143,11 +143,18 @@ PCells, and each passes the kit's DRC, LVS and extraction in its own
 configuration (signoff/bawosc_core.toml and signoff/bawosc_bias.toml). The
 core is about 31 by 55 um. Its 25 nominal and 50 boost tail fingers are
 interleaved 1:2 in a common-centroid array of five rows with a dummy row
-above and below and a dummy at each row end, inside a ptap ring. The NMOS
-pair is drawn BAAB BAAB and the PMOS pair ABBA three times, each with
-dummies, and the PMOS pair sits in one NWell with its ntap ring. The
-coupling capacitors and the gate and common-mode resistors are mirrored
-about the line between XP and XN, which run on Metal4 to the cell edge.
+above and below and a dummy at each row end, inside a ptap ring. Each
+cross-coupled pair is split into two halves that are mirror images about
+the cell's axis, with XP and XN swapped (NMOS ABBA and BAAB, PMOS AABBBB
+and AAAABB), and the tracks of the two halves cross once on the axis. The
+PMOS pair sits in one NWell with its ntap ring. Over the PMOS drain
+crossing a Metal4 plate tied to VDD gives the Metal3 half the capacitance
+that the Metal2 half takes from the NWell below. The coupling capacitors and
+the gate and common-mode resistors are mirrored about the same axis, and XP
+and XN run on Metal4 to the cell edge. The extracted capacitances of the
+two nets of each pair differ by at most 0.037 fF (pair_asymmetry_ff of
+signoff/bawosc_core.toml, limit 0.05 fF), so the enable steps give the
+pair no differential kick.
 
 .. image:: img/bawosc_core.png
 

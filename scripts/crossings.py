@@ -17,18 +17,21 @@ from record import CIRCUIT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "doc" / "runs" / "crossings.txt"
-SIGNOFF = "signoff/bawosc.toml"
-PASSIVES = "benches/crossings/crossings.toml"
+CONFIG = "benches/crossings/crossings.toml"
 
-# (name, configuration, corner, --at, process, VDD, temperature, passives)
+# (name, corner, process, VDD, temperature, passives)
 CROSSINGS = [
-    ("slow_cold",     SIGNOFF,  "slow",     None,       "ss", 1.08, -20, "wcs"),
-    ("fast_hot_low",  SIGNOFF,  "fast",     "vdd=1.08", "ff", 1.08,  85, "bcs"),
-    ("typ_cold",      SIGNOFF,  "typ",      "temp=-20", "tt", 1.20, -20, "typ"),
-    ("typ_hot",       SIGNOFF,  "typ",      "temp=85",  "tt", 1.20,  85, "typ"),
-    ("slow_bcs",      PASSIVES, "slow_bcs", None,       "ss", 1.08, -20, "bcs"),
-    ("fast_wcs",      PASSIVES, "fast_wcs", None,       "ff", 1.32,  85, "wcs"),
+    ("slow_cold",     "slow",         "ss", 1.08, -20, "wcs"),
+    ("fast_hot_low",  "fast_hot_low", "ff", 1.08,  85, "bcs"),
+    ("typ_cold",      "typ_cold",     "tt", 1.20, -20, "typ"),
+    ("typ_hot",       "typ_hot",      "tt", 1.20,  85, "typ"),
+    ("slow_bcs",      "slow_bcs",     "ss", 1.08, -20, "bcs"),
+    ("fast_wcs",      "fast_wcs",     "ff", 1.32,  85, "wcs"),
 ]
+
+# benches that start from a settled seed, found first at the same crossing
+SEEDED = {"duty": "settled_seed"}
+SETTLED = "settled"
 
 # (block, bench)
 BENCHES = [
@@ -93,23 +96,48 @@ def read_output(text, bench, returncode):
 # Runs
 # ----------------------------------------------------------------------------
 
-def command_for(crossing, bench, index):
-    name, config, corner, at = crossing[:4]
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+def command_for(crossing, bench, index, at=None):
+    name, corner = crossing[:2]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", f"build/signoff/crossings/{index:02d}_{name}_{bench}"]
     if at:
         command += ["--at", at]
     return command
 
 
+def settled_seed(text, returncode):
+    """The seed that a settled run printed, in volts."""
+    figures, _, failures = read_output(text, SETTLED, returncode)
+    failures = [failure for failure in failures if "judged no row" not in failure]
+    if failures:
+        raise CrossingError("; ".join(failures))
+    seed = figures.get("seed_v")
+    if not isinstance(seed, float) or not 0 < seed < 100:
+        raise CrossingError(f"{SETTLED} printed no plausible seed_v: {seed}")
+    return seed
+
+
 def run_one(job):
     index, crossing, block, bench = job
-    command = command_for(crossing, bench, index)
     started = time.time()
+    commands, output, at = [], "", None
+    if bench in SEEDED:
+        command = command_for(crossing, SETTLED, index)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        commands.append(command)
+        output += result.stdout + result.stderr
+        try:
+            at = f"{SEEDED[bench]}={settled_seed(result.stdout + result.stderr, result.returncode):.5g}"
+        except CrossingError as error:
+            return {"crossing": crossing, "block": block, "bench": bench, "commands": commands,
+                    "output": output, "figures": {}, "rows": {},
+                    "failures": [f"no seed: {error}"], "minutes": (time.time() - started) / 60}
+    command = command_for(crossing, bench, index, at)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    figures, rows, failures = read_output(output, bench, result.returncode)
-    return {"crossing": crossing, "block": block, "bench": bench, "command": command,
+    commands.append(command)
+    output += result.stdout + result.stderr
+    figures, rows, failures = read_output(result.stdout + result.stderr, bench, result.returncode)
+    return {"crossing": crossing, "block": block, "bench": bench, "commands": commands,
             "output": output, "figures": figures, "rows": rows, "failures": failures,
             "minutes": (time.time() - started) / 60}
 
@@ -130,7 +158,8 @@ def write_record(results, wall_minutes, jobs):
         "",
         f"date      {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
         f"circuit   {CIRCUIT} at commit {commit}{' with uncommitted changes' if dirty else ''}",
-        "command   make crossings (scripts/crossings.py), one signoff sim a bench and crossing",
+        "command   make crossings (scripts/crossings.py), one signoff sim a bench and crossing,",
+        "          the duty bench after a settled run that gives its seed",
         f"run time  {wall_minutes:.1f} min wall, {jobs} runs at a time",
         "",
         "Crossings run:",
@@ -138,7 +167,7 @@ def write_record(results, wall_minutes, jobs):
         "| Crossing     | Process | VDD (V) | Temp (C) | Resistors and capacitors |",
         "|--------------|---------|---------|----------|--------------------------|",
     ]
-    for name, _, _, _, process, vdd, temp, passives in CROSSINGS:
+    for name, _, process, vdd, temp, passives in CROSSINGS:
         lines.append(f"| {name:12s} | {process:7s} | {vdd:7.2f} | {temp:8d} | {passives:24s} |")
 
     failed = [result for result in results if result["failures"]]
@@ -153,7 +182,7 @@ def write_record(results, wall_minutes, jobs):
     for result in results:
         lines += ["", f"{result['crossing'][0]} / {result['block']} / {result['bench']} "
                       f"({result['minutes']:.1f} min wall)",
-                  "  " + " ".join(result["command"])]
+                  *["  " + " ".join(command) for command in result["commands"]]]
         lines += ["  " + line for line in result["output"].splitlines() if line.strip()]
     RECORD.write_text("\n".join(lines) + "\n")
     return bool(failed)

@@ -70,18 +70,51 @@ def capacitances(text):
 # Comparison
 # ----------------------------------------------------------------------------
 
-def image(pair):
-    return tuple(sorted(SWAP.get(net, net) for net in pair))
+# unnamed nets are written net_<x>_<y>, with n for minus and _ for the point
+PLACED = re.compile(r"^net_(n?\d+_\d+)_(n?\d+_\d+)$")
+
+
+def coordinate(text):
+    return float(text.replace("n", "-").replace("_", "."))
+
+
+def placed_images(nets):
+    """{net: image} for unnamed nets, paired by rank from each end of their row."""
+    rows = defaultdict(list)
+    for net in nets:
+        match = PLACED.match(net)
+        if match:
+            rows[coordinate(match.group(2))].append((coordinate(match.group(1)), net))
+    images = {}
+    for row in rows.values():
+        row.sort()
+        left = [net for x, net in row if x < 0]
+        right = [net for x, net in row if x >= 0]
+        # only a row with as many nets on each side of the axis is paired
+        if len(left) != len(right):
+            continue
+        for first, second in zip(left, reversed(right)):
+            images[first], images[second] = second, first
+    return images
+
+
+def image(pair, swap=SWAP):
+    return tuple(sorted(swap.get(net, net) for net in pair))
+
+
+def swaps(totals):
+    nets = {net for pair in totals for net in pair}
+    if "xp" not in nets or "xn" not in nets:
+        raise NetlistError("no capacitance on XP or XN")
+    return {**placed_images(nets), **SWAP}
 
 
 def worst_pair(totals):
     """(difference in fF, pair, image) for the pair that differs most from its image."""
-    nets = {net for pair in totals for net in pair}
-    if "xp" not in nets or "xn" not in nets:
-        raise NetlistError("no capacitance on XP or XN")
+    swap = swaps(totals)
     worst = (0.0, None, None)
     for pair in sorted(totals):
-        mirrored = image(pair)
+        mirrored = image(pair, swap)
         difference = abs(totals[pair] - totals.get(mirrored, 0.0))
         if difference > worst[0]:
             # name the larger side first
@@ -91,8 +124,21 @@ def worst_pair(totals):
     return worst
 
 
+def worst_net(totals):
+    """(summed difference in fF, net) for the swapped net whose wiring differs most from its image's."""
+    swap = swaps(totals)
+    worst = (0.0, None)
+    for net in sorted(SWAP):
+        pairs = {pair for pair in totals if net in pair}
+        pairs |= {image(pair, swap) for pair in totals if net in image(pair, swap)}
+        spread = sum(abs(totals.get(pair, 0.0) - totals.get(image(pair, swap), 0.0)) for pair in pairs)
+        if spread > worst[0] + 1e-12:
+            worst = (spread, net)
+    return worst
+
+
 def main():
-    parser = argparse.ArgumentParser(description="largest XP/XN mirror difference of wiring capacitance")
+    parser = argparse.ArgumentParser(description="XP/XN mirror differences of wiring capacitance")
     parser.add_argument("netlist", type=Path)
     args = parser.parse_args()
 
@@ -100,6 +146,7 @@ def main():
         text = args.netlist.read_text()
         totals, written = capacitances(text)
         difference, pair, mirrored = worst_pair(totals)
+        spread, net = worst_net(totals)
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"pair_symmetry: {error}", file=sys.stderr)
         return 1
@@ -112,6 +159,11 @@ def main():
         image_name = "-".join(written.get(net, net) for net in mirrored)
         print(f"# worst pair {name} {totals.get(pair, 0.0):.4f} fF, image {image_name} "
               f"{totals.get(mirrored, 0.0):.4f} fF")
+
+    # A kick follows the sum of a net's differences, not the largest one.
+    print(f"pair_net_spread_ff = {spread:.4f}")
+    if net is not None:
+        print(f"# worst net {written.get(net, net)} and its image {written.get(SWAP[net], SWAP[net])}")
     return 0
 
 

@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossings  # noqa: E402
@@ -50,7 +52,42 @@ def test_every_crossing_is_run_once_per_bench():
     commands = [crossings.command_for(crossing, bench, 0)
                 for crossing in crossings.CROSSINGS for _, bench in crossings.BENCHES]
     assert len(commands) == 36
+    assert all(command[2] == crossings.CONFIG and "--at" not in command for command in commands)
     fast_low = crossings.command_for(crossings.CROSSINGS[1], "det_trip", 7)
-    assert fast_low[fast_low.index("--corner") + 1] == "fast" and fast_low[-2:] == ["--at", "vdd=1.08"]
-    passives = [crossing[2] for crossing in crossings.CROSSINGS if crossing[1] == crossings.PASSIVES]
-    assert passives == ["slow_bcs", "fast_wcs"]
+    assert fast_low[fast_low.index("--corner") + 1] == "fast_hot_low"
+
+
+def test_every_crossing_is_a_corner_of_the_configuration():
+    text = (ROOT / crossings.CONFIG).read_text()
+    for name, corner, process, vdd, temp, _ in crossings.CROSSINGS[1:]:
+        block = text[text.index(f'name    = "{corner}"'):].split("[[corner]]")[0]
+        assert f'process = "{process}"' in block
+        assert f"vdd     = {vdd:g}" in block and f"temp    = {temp}" in block
+
+
+def test_the_duty_seed_is_passed_with_at():
+    command = crossings.command_for(crossings.CROSSINGS[5], "duty", 3, "settled_seed=10.983")
+    assert command[-2:] == ["--at", "settled_seed=10.983"]
+
+
+# ----------------------------------------------------------------------------
+# Seed from a settled run
+# ----------------------------------------------------------------------------
+
+SETTLED = "settled fast_wcs: second=0.93, third=0.94, envelope_tau_ns=128.77, settled_amplitude_mv=520.3, seed_v=10.983\n"
+
+
+def test_seed_of_a_settled_run():
+    assert crossings.settled_seed(SETTLED, 0) == pytest.approx(10.983)
+
+
+@pytest.mark.parametrize("text, returncode", [
+    (SETTLED, 1),
+    (SETTLED.replace("seed_v=10.983", "seed_v=1O.983"), 0),
+    (SETTLED.replace(", seed_v=10.983", ""), 0),
+    (SETTLED.replace("seed_v=10.983", "seed_v=-3.2"), 0),
+    ("", 0),
+])
+def test_a_bad_settled_run_gives_no_seed(text, returncode):
+    with pytest.raises(crossings.CrossingError):
+        crossings.settled_seed(text, returncode)

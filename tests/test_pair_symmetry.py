@@ -44,8 +44,32 @@ def test_order_does_not_matter():
     assert "gn2" in first.stdout.splitlines()[1] and "gn2" in last.stdout.splitlines()[1]
 
 
+def spread(result):
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^pair_net_spread_ff = (\S+)$", result.stdout, re.MULTILINE)
+    assert match, result.stdout
+    return float(match.group(1))
+
+
 def test_symmetric_netlist_gives_zero():
-    assert figure(run(CASES / "pair_symmetric.spice")) == 0.0
+    result = run(CASES / "pair_symmetric.spice")
+    assert figure(result) == 0.0
+    assert spread(result) == 0.0
+
+
+@pytest.mark.parametrize("name", ["pair_spread.spice", "pair_spread_reversed.spice"])
+def test_net_spread_sums_small_differences(name):
+    # XP differs by 0.045 fF three times, gn1 by 0.1 fF once
+    result = run(CASES / name)
+    assert figure(result) == pytest.approx(0.1, abs=1e-4)
+    assert "gn1-VSS" in result.stdout
+    assert spread(result) == pytest.approx(0.135, abs=1e-4)
+    assert re.search(r"^# worst net XN and its image XP$", result.stdout, re.MULTILINE)
+
+
+def test_net_spread_known_answer():
+    # XP-tail 1.6 fF against 1.2 fF, XP-VSS and gn2-XP 0.05 fF each
+    assert spread(run(CASES / "pair_asymmetric.spice")) == pytest.approx(0.5, abs=1e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -57,3 +81,4 @@ def test_bad_input_fails(name):
     result = run(CASES / name)
     assert result.returncode != 0
     assert "pair_asymmetry_ff" not in result.stdout
+    assert "pair_net_spread_ff" not in result.stdout

@@ -110,3 +110,50 @@ def test_the_committed_seeds_cover_every_supply():
         line = next(line for line in text.splitlines() if line.startswith(f".param {name} "))
         for vdd in supplies.values():
             assert 1 < choose(line.split("=", 1)[1].strip(), vdd) < 20
+
+
+# ----------------------------------------------------------------------------
+# Stale table
+# ----------------------------------------------------------------------------
+
+def test_the_committed_seeds_are_not_stale():
+    # run make seeds after a change to any listed input
+    assert seeds.stale_inputs((ROOT / "benches/seeds.spice").read_text()) == []
+
+
+def table_of(root):
+    return "\n".join(f"* input {name} sha256 {seeds.digest(root / name)}" for name in seeds.INPUTS)
+
+
+def copy_inputs(tmp_path):
+    for name in seeds.INPUTS:
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((ROOT / name).read_bytes())
+
+
+def test_a_changed_input_is_stale(tmp_path):
+    copy_inputs(tmp_path)
+    table = table_of(tmp_path)
+    assert seeds.stale_inputs(table, tmp_path) == []
+    core = tmp_path / "cells/bawosc_core.spice"
+    core.write_text(core.read_text() + "* one more line\n")
+    assert seeds.stale_inputs(table, tmp_path) == ["cells/bawosc_core.spice"]
+
+
+def test_a_missing_input_is_stale(tmp_path):
+    copy_inputs(tmp_path)
+    table = table_of(tmp_path)
+    (tmp_path / "benches/bvd.spice").unlink()
+    assert seeds.stale_inputs(table, tmp_path) == ["benches/bvd.spice"]
+
+
+def test_an_unlisted_input_is_stale(tmp_path):
+    copy_inputs(tmp_path)
+    table = "\n".join(line for line in table_of(tmp_path).splitlines() if "layout/" not in line)
+    assert seeds.stale_inputs(table, tmp_path) == ["layout/bawosc_layout.py"]
+
+
+def test_a_table_without_inputs_fails():
+    with pytest.raises(seeds.SeedError):
+        seeds.stale_inputs(".param settled_seed = {9.9}")

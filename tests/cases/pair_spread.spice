@@ -1,0 +1,13 @@
+* pair_spread.spice: three small XP differences and one larger gn1 difference
+.subckt core XP XN VSS
+C1 XP tail 1.045f
+C2 XN tail 1.0f
+C3 XP VBN 0.545f
+C4 XN VBN 0.5f
+C5 XP VT 0.345f
+C6 XN VT 0.3f
+C7 gn1 VSS 0.9f
+C8 gn2 VSS 0.8f
+C9 gn1 XN 0.7f
+C10 gn2 XP 0.7f
+.ends core
