@@ -123,7 +123,7 @@ seeds: rtl extracted
 # shortest bench of each block at the crossings of the ranges
 .PHONY: crossings
 crossings:
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py -j 8
 
 .PHONY: layout-rules
 layout-rules: layout

@@ -84,25 +84,26 @@ The table gives the figures at the three corners: typ (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
-from schematic block benches.
+from schematic block benches. All were printed by one ``.ci/run`` on a
+clean clone at commit be9e461 (run record ci_time, run 3).
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
 ================================  ====  ===========  ===========  ===========  ==========
-Start-up (us)                     E     0.934        1.102        1.190        2.0 max
+Start-up (us)                     E     0.959        1.092        1.169        2.0 max
 Boost release (us)                E     0.737        0.893        0.862
-Amplitude, differential (mV)      E     472.2        394.1        401.5        300 min
-Frequency after a wake (GHz)      E     2.52943      2.52934      2.52950      see note
-Supply current, nominal (mA)      E     0.716                                  0.75 max
+Amplitude, differential (mV)      E     469.8        391.8        395.3        300 min
+Frequency after a wake (GHz)      E     2.52940      2.52931      2.52947      see note
+Supply current, nominal (mA)      E     0.713                                  0.75 max
 Disabled current (nA)             E                               86.3         100 max
-Duty cycle at VDD/2 (%)           E     49.89        49.28        50.34        45 to 55
-Duty cycle, 20 samples (%)        E     49.34-50.21  48.57-49.44  50.06-50.77  45 to 55
-CLK swing, share of VDD (%)       E     101.4        83.1         96.8         80 min
+Duty cycle at VDD/2 (%)           E     49.88        49.30        50.34        45 to 55
+Duty cycle, 20 samples (%)        E     49.32-50.10  48.57-49.47  50.03-50.74  45 to 55
+CLK swing, share of VDD (%)       E     101.4        83.0         96.6         80 min
 Buffer loop phase margin (deg)    E     81.1         77.7         83.4         45 min
-Buffer start-up (ns)              E     74.2         84.7         62.1         100 max
+Buffer start-up (ns)              E     74.5         84.9         62.3         100 max
 Detector threshold (mV)           S     401.8        387.0        421.0        340 to 460
 Detector current (uA)             S     24.4         22.8         26.0         40 max
-G/Gcrit, nominal bias             E     1.994        2.054        1.724        1.5 min
+G/Gcrit, nominal bias             E     1.972        2.034        1.703        1.5 min
 Phase noise at 100 kHz (dBc/Hz)   E     -123.4       -124.1       -122.6       estimate
 ================================  ====  ===========  ===========  ===========  ==========
 
@@ -110,21 +111,26 @@ The frequency is within 0.1 % of 2.53 GHz at typ and within 0.5 % at every
 corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
-and bias (run record lm_select). Across 1.08 V to 1.32 V at typ the
-frequency moves by 4.6 ppm (limit 200 ppm). Under 20 mismatch samples
+and bias (run record lm_select, on the layout before the pairs were drawn
+symmetric). Across 1.08 V to 1.32 V at typ the
+frequency moves by 3.6 ppm (limit 200 ppm). Typical wakes on the
+extracted core from seeds of +0.3 mV and -0.3 mV both start up at
+0.959 us (run record r8_seeds at commit 6d3c4c0), so the sign of the seed
+does not matter. Under 20 mismatch samples
 at typ the detector threshold stays within 366.9 to 429.3 mV and DET never
 rises early. The phase noise is a Leeson estimate from .noise, because
 ngspice has no periodic noise analysis.
 
 The G/Gcrit row comes from core_gm on the merged extracted core with 15 fF
 stand-ins for the detector and buffer. Magic's flat netlist of the same
-core reads about 4 % lower (1.913 against 1.994 at typ, run record
-extracted_wake_time), because the kit's PSP model gives a multi-finger
-device less capacitance than the same fingers as separate devices. The
-drawn core's own configuration judges the flat netlist and reads 1.917,
-1.976 and 1.661 (core_margin, bench bias).
+core reads about 4 % lower (1.913 against 1.994 at typ on the layout
+before the pairs were drawn symmetric, run record extracted_wake_time),
+because the kit's PSP model gives a multi-finger device less capacitance
+than the same fingers as separate devices. The drawn core's own
+configuration judges the flat netlist and reads 1.897, 1.957 and 1.641
+(core_margin, bench bias).
 
-Of the 0.716 mA at typ, the buffer takes about 455 uA, the core tail
+Of the 0.713 mA at typ, the buffer takes about 455 uA, the core tail
 250 uA and the bias the rest. The buffer's two gain stages are biased from
 a 10 uA replica of the bias unit, so their current follows the reference
 and not the core's boost.
@@ -132,8 +138,9 @@ and not the core's boost.
 At the crossings of the ranges (run record crossings) every row of the
 core, the bias and the detector holds. The buffer holds every row at ss and
 -20 C, ff at 1.08 V and 85 C, tt at -20 C and 85 C and ff with worst-case
-passives, and swings only 61.5 % of VDD at ss, 1.08 V and -20 C with
-best-case resistors and capacitors.
+passives, and swings only 61.3 % of VDD at ss, 1.08 V and -20 C with
+best-case resistors and capacitors. The duty bench at each crossing starts
+from a seed found by a settled run at the same crossing.
 
 5 Layout
 ========
@@ -141,7 +148,7 @@ best-case resistors and capacitors.
 The core and the bias are drawn by layout/bawosc_layout.py from the kit's
 PCells, and each passes the kit's DRC, LVS and extraction in its own
 configuration (signoff/bawosc_core.toml and signoff/bawosc_bias.toml). The
-core is about 31 by 55 um. Its 25 nominal and 50 boost tail fingers are
+core is 31.4 by 53.2 um. Its 25 nominal and 50 boost tail fingers are
 interleaved 1:2 in a common-centroid array of five rows with a dummy row
 above and below and a dummy at each row end, inside a ptap ring. Each
 cross-coupled pair is split into two halves that are mirror images about
@@ -151,10 +158,12 @@ PMOS pair sits in one NWell with its ntap ring. Over the PMOS drain
 crossing a Metal4 plate tied to VDD gives the Metal3 half the capacitance
 that the Metal2 half takes from the NWell below. The coupling capacitors and
 the gate and common-mode resistors are mirrored about the same axis, and XP
-and XN run on Metal4 to the cell edge. The extracted capacitances of the
-two nets of each pair differ by at most 0.037 fF (pair_asymmetry_ff of
-signoff/bawosc_core.toml, limit 0.05 fF), so the enable steps give the
-pair no differential kick.
+and XN run on Metal4 to the cell edge. On the extracted core a wiring
+capacitance differs from its mirror image by at most 0.027 fF
+(pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
+most 0.078 fF (pair_net_spread, limit 0.1 fF, clean-clone run RUN4). Under
+the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
+pad, a seventh of the 0.3 mV seed of the start-up row.
 
 .. image:: img/bawosc_core.png
 
@@ -166,10 +175,12 @@ side, and the PMOS mirror is drawn ABBA with dummies.
 
 The project's own measure of LU.b and of the wide-line spacing rules
 (``make layout-rules``) finds no violation in either cell. Extraction adds
-about 16 fF to each pad, against the plan's 20 fF. It adds 2.8 to 3.2 fF to
-each NMOS gate node and 1.7 to 1.8 fF to each PMOS gate node, which is 21 %
-and 6 % of the device gate capacitance and 4.2 to 4.7 % and 1.5 % of the
-coupling network's. Both plots are made by scripts/layout_png.py from the
+about 16 fF to each pad, against the plan's 20 fF. On the layout before
+the pairs were drawn symmetric it added 2.8 to 3.2 fF to each NMOS gate
+node and 1.7 to 1.8 fF to each PMOS gate node, which is 21 % and 6 % of
+the device gate capacitance and 4.2 to 4.7 % and 1.5 % of the coupling
+network's. The symmetric redraw adds up to 0.8 fF more on a gate node, and
+these ratios have not been read on it again. Both plots are made by scripts/layout_png.py from the
 built GDS.
 
 6 Typical curves
@@ -185,9 +196,8 @@ below.
 
 .. image:: img/pushing.png
 
-Both plots are made by scripts/plots.py, the wake from the clean-clone run
-at commit 1c3d7fa (same circuit) and the pushing curve from the pushing run named above, with the extracted
-core and bias.
+Both plots are made by scripts/plots.py from the clean-clone run at
+commit be9e461, with the extracted core and bias.
 
 7 Open items
 ============
@@ -197,10 +207,10 @@ signoff/pending lists each with its figure.
 
 - The Verilog-A model, its agreement row and its planted fault are not
   built yet.
-- Under 20 mismatch samples at slow CLK swings 76.8 to 87.0 % of VDD, two
-  samples below the 80 % of the nominal row. At ss, 1.08 V and -20 C with
-  best-case passives it swings 61.5 %.
-- Wakes from +0.3 mV and -0.3 mV seeds on the extracted core differ by one
-  31 ns release clock (3.63 % of start-up, against 3 %).
+- Under 20 mismatch samples at slow CLK swings 79.97 to 85.72 % of VDD,
+  one sample below the 80 % of the nominal row. At ss, 1.08 V and -20 C
+  with best-case passives it swings 61.3 %.
 - The drawn core adds more than 5 % to the NMOS gate capacitance when it is
   read against the device alone.
+- The plan's text still gives the third buffer cut's current and draws
+  each pair of the core as one row.

@@ -292,7 +292,9 @@ the merged netlists. It gave the findings below.
        been run.
      - risk
      - Not fixed. After the C1 change 20 samples at slow give 76.8 to
-       87.0 % (2 below 80 %) with duty 48.6 to 49.4 %.
+       87.0 % (2 below 80 %) with duty 48.6 to 49.4 %. On the symmetric
+       core with seeded duty runs they give 79.97 to 85.72 % (1 below
+       80 %) with duty 48.57 to 49.47 % (clean-clone CI at be9e461).
      - Listed as buffer_swing_mismatch and crossings_buffer in
        signoff/pending.
    * - C4
@@ -311,8 +313,11 @@ the merged netlists. It gave the findings below.
      - dishonest figure
      - Not changed in this cut. The samples read at most 0.45 %, about 4 %
        from settled, and the duty moves about 0.1 point per 10 % of
-       amplitude at slow.
-     - CI: duty_settling row.
+       amplitude at slow. Since the seeds became a table every sample
+       starts from its nominal corner's seed, and the 60 samples read at
+       most 0.97 % (slow sample 5, clean-clone CI at be9e461), so the row
+       is now held on every sample as well (see D2).
+     - CI: duty_settling and duty_settling_mismatch rows.
    * - C6
      - tail_nominal allowed 200 to 300 uA, so a starved IREF switch (204
        and 213 uA in earlier failures) passed, and 300 uA would take the
@@ -327,6 +332,68 @@ the merged netlists. It gave the findings below.
      - ``.ci/run`` timed on a clean clone (37.2 min). The settled seeds
        are now a generated table, so each duty run is one pass, and
        pushing is seeded and runs half as long.
+     - Record ``ci_time``.
+
+The mirror-symmetric redraw of the core's pairs and the table of settled
+seeds were then reviewed by one fresh pass that had no part in them, by
+reading and hand calculation only. It gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The seed table is chosen by supply alone, but ``make crossings`` runs
+       the duty bench at crossings whose temperature or passives differ from
+       the corner of the same supply. At ff, 1.32 V, 85 C with worst-case
+       passives the fast seed is 23 % below that crossing's own, which on a
+       129 ns envelope reads about 1.5 % of amplitude change and misses
+       duty_settling for the bench's sake.
+     - fails a limit
+     - Every crossing is now a corner of the crossings configuration, and
+       ``make crossings`` runs the settled bench at each crossing first and
+       hands its seed to the duty bench with ``--at settled_seed``.
+     - Record ``crossings``, and tests of the seed hand-over in
+       tests/test_crossings.py.
+   * - D2
+     - duty_settling had no samples, so the 60 mismatch samples, which all
+       start from the nominal seed, were never shown settled. A sample
+       10 % from the nominal amplitude reads about 6 % off.
+     - record gap
+     - Row duty_settling_mismatch holds the change to 1 % in 20 samples at
+       typ, slow and fast.
+     - CI: duty_settling_mismatch row.
+   * - D3
+     - The claim that a stale seed table shows in duty_settling holds only
+       for a seed more than about 15 % off. A tail moved from 250 to
+       275 uA, inside bias_tail, changes the amplitude by about 10 % and
+       the row still passes.
+     - dishonest figure
+     - ``make seeds`` writes a digest of every file that sets the settled
+       amplitude into the table, and a test fails when one differs.
+     - CI: tests/test_seeds.py.
+   * - D4
+     - The pair check took the worst single capacitance, so three 0.045 fF
+       differences on XP passed at 0.045 fF while the kick follows their
+       sum of 0.135 fF. Unnamed resistor nets had no image, which set a
+       floor of 0.037 fF. The row's reason also counted only charge put
+       onto a pad.
+     - dishonest figure
+     - Unnamed nets are paired by their place about the axis, and a second
+       figure sums the differences of each swapped net, held to 0.1 fF
+       (pair_net_spread). On the drawn core the two read 0.027 fF and
+       0.078 fF. A gate node loses its charge through its bias resistor in
+       about 0.35 ns, far faster than the common-mode fall of tens of ns.
+     - CI: bawosc_core configuration, and tests/cases/pair_spread*.spice.
+   * - D5
+     - The ci_time pending row still described the two-pass duty bench.
+     - cosmetic
+     - The row and record were rewritten after the clean-clone run.
      - Record ``ci_time``.
 
 3 Review runs

@@ -281,8 +281,19 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        after the last duty run.
      - The settled seeds are a generated table (``make seeds``), so each
        duty run is one pass (about 55 s against 135 s), and pushing runs
-       250 ns a supply instead of 500 ns (4.0 min against 10.7). A stale
-       table shows in duty_settling.
+       250 ns a supply instead of 500 ns (4.0 min against 10.7). The
+       table lists a digest of each of its inputs, and a test fails when
+       one changes without ``make seeds``. The next clean-clone run took
+       21.0 min.
+   * - The duty bench at the crossings took the seed of the corner with the
+       same supply
+     - The table is chosen by supply alone, and a crossing at another
+       temperature or with other passives settles elsewhere (the fast seed
+       is 23 % below the settled amplitude at ff, 1.32 V, 85 C with
+       worst-case passives).
+     - Each crossing is a corner of the crossings configuration, and the
+       duty bench there takes its seed from a settled run at the same
+       crossing.
    * - Typical wakes from +0.3 mV and -0.3 mV seeds on the extracted core
        differ by 3.63 % in start-up, against 3 %
      - The boost release moved by one 31 ns sequencer clock. The drawn pair
@@ -348,5 +359,6 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        crossing on the axis, the bias straps are mirrored pairs, VBN forks
        round the NMOS row, and a VDD plate over the PMOS crossing balances
        its two layers. The pair_symmetry row holds the largest difference
-       to 0.05 fF. It reads 0.037 fF, set by a resistor body that the
-       extraction leaves unnamed, and every named pair is within 0.027 fF.
+       to 0.05 fF and pair_net_spread the summed differences of one net to
+       0.1 fF. With the unnamed resistor nets paired by their place about
+       the axis they read 0.027 fF and 0.078 fF.

@@ -24,59 +24,62 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-edaa141, in its `signoff run signoff/bawosc.toml -j 8` (run record ci_time
-in doc/runs). The circuit is the same at the later commits, which changed
-only how the layout script loads the kit's PCells. Three rows come from
-other runs: pushing from `signoff sim signoff/bawosc.toml pushing --corner
-typ` at commit 1c3d7fa, and the two rows of the drawn cells' own
-configurations from `signoff run signoff/bawosc_core.toml` and
-`signoff/bawosc_bias.toml` at commit 5c5f368, on the same layout. The
-core and the bias are drawn and extracted, and the top-level benches (wake,
-supply, standby, pushing, noise, duty and the buffer benches) simulate the
-merged copies of their extracted netlists, with the detector and the buffer
-as schematics. The detector benches (det_trip, det_sinks) and core_stability
-are marked with their source. No figure comes from a model, because the
-model is not built yet. The table gives each row of the specification,
-then the project's own rows.
+be9e461 (run 3 of the run record ci_time in doc/runs), in its `signoff run`
+of signoff/bawosc.toml, signoff/bawosc_core.toml and
+signoff/bawosc_bias.toml. The rows duty_settling_mismatch and
+pair_net_spread were added after it, and pair_symmetry now pairs the
+extraction's unnamed nets, so these three come from the next clean-clone
+run, RUN4. The core and the bias are drawn and extracted, and the
+top-level benches (wake, supply, standby, pushing, noise, duty and the
+buffer benches) simulate the merged copies of their extracted netlists,
+with the detector and the buffer as schematics. The sign-off prints "on
+the schematic" for these rows because the merged copies are given as the
+cells' netlists. The detector benches (det_trip, det_sinks) run on the
+detector's schematic and are marked so. No figure comes from a model,
+because the model is not built yet. The table gives each row of the
+specification, then the project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| amplitude (mV peak, differential) | at least 300 | 472.2 | 394.1 | 401.5 | extracted core and bias | met |
-| startup (us) | at most 2.0 | 0.934 | 1.102 | 1.190 | extracted core and bias | met |
-| supply_current (mA) | at most 0.75 | 0.716 | | | extracted core and bias | met |
+| amplitude (mV peak, differential) | at least 300 | 469.8 | 391.8 | 395.3 | extracted core and bias | met |
+| startup (us) | at most 2.0 | 0.959 | 1.092 | 1.169 | extracted core and bias | met |
+| supply_current (mA) | at most 0.75 | 0.713 | | | extracted core and bias | met |
 | standby_current (nA) | at most 100 | | | 86.3 | extracted core and bias | met |
-| duty_cycle (%) | 45 to 55 | 49.89 | 49.28 | 50.34 | extracted core and bias | met |
-| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.34 to 50.21 | 48.57 to 49.44 | 50.06 to 50.77 | extracted core and bias | met |
-| pushing (ppm) | at most 200 | 4.6 | | | extracted core and bias | met |
+| duty_cycle (%) | 45 to 55 | 49.88 | 49.30 | 50.34 | extracted core and bias | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.32 to 50.10 | 48.57 to 49.47 | 50.03 to 50.74 | extracted core and bias | met |
+| pushing (ppm) | at most 200 | 3.6 | | | extracted core and bias | met |
 | model_agreement (%) | at most 15 | | | | model not built | pending |
 | phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
-| function_typical (GHz) | 2.5275 to 2.5325 | 2.52943 | | | extracted core and bias | met |
-| function (GHz) | 2.5174 to 2.5427 | 2.52943 | 2.52934 | 2.52950 | extracted core and bias | met |
-| core_stability (mV) | at most 5 | 0.0008 | 0.0012 | 0.0002 | extracted core and bias | met |
+| function_typical (GHz) | 2.5275 to 2.5325 | 2.52940 | | | extracted core and bias | met |
+| function (GHz) | 2.5174 to 2.5427 | 2.52940 | 2.52931 | 2.52947 | extracted core and bias | met |
+| core_stability (mV) | at most 5 | 0.00003 | 0.00003 | 0.00001 | extracted core and bias | met |
 | buffer_stability (deg) | at least 45 | 81.1 | 77.7 | 83.4 | extracted core and bias | met |
-| buffer_startup (ns) | at most 100 | 74.2 | 84.7 | 62.1 | extracted core and bias | met |
+| buffer_startup (ns) | at most 100 | 74.5 | 84.9 | 62.3 | extracted core and bias | met |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL | met |
 | logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | routed sequencer | met (slow and fast in one flow) |
 | logic_route (violations) | 0 | 0 | | | routed sequencer | met |
-| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.994 | 2.054 | 1.724 | extracted core and bias | met |
+| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.972 | 2.034 | 1.703 | extracted core and bias | met |
 | det_threshold (mV) | 340 to 460 | 401.8 | 387.0 | 421.0 | schematic | met |
 | det_threshold_mismatch (mV, 20 samples) | 340 to 460 | 366.9 to 429.3 | | | schematic | met |
 | det_false_trip, det_false_trip_mismatch | 0 | 0, 0 in 20 samples | 0 | 0 | schematic | met |
 | det_current (uA) | at most 40 | 24.4 | 22.8 | 26.0 | schematic | met |
 | det_headroom, det_headroom_enable, det_headroom_driven (mV) | at least 150 | 269, 269, 322 | 251, 251, 303 | 280, 280, 331 | schematic | met |
 | det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
-| buffer_swing (% of VDD) | at least 80 | 101.4 | 83.1 | 96.8 | extracted core and bias | met |
-| duty_settling (%) | at most 1 | 0.31 | 0.04 | 0.17 | extracted core and bias | met |
+| buffer_swing (% of VDD) | at least 80 | 101.4 | 83.0 | 96.6 | extracted core and bias | met |
+| duty_settling (%) | at most 1 | 0.32 | 0.05 | 0.14 | extracted core and bias | met |
+| duty_settling_mismatch (%, 20 samples) | at most 1 | RUN4_TYP | RUN4_SLOW | RUN4_FAST | extracted core and bias | met |
 | lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
-| core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.917 | 1.976 | 1.661 | Magic's flat netlist, bench bias | met |
+| core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.897 | 1.957 | 1.641 | Magic's flat netlist, bench bias | met |
+| pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | PAIR_A, PAIR_B | | | extracted core | met |
 | tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
 The last line of `signoff run signoff/bawosc.toml` is SIGNOFF OPEN while
 model_agreement stands in signoff/pending, and the pending list also holds
 the open records and parts (the model, swing under mismatch at slow and at
-the slow crossing with best-case passives, the extracted R8 seed record).
-Only SIGNOFF PASS is signed off, and this IP is not.
+the slow crossing with best-case passives, the plan's text where the built
+design departs from it). Only SIGNOFF PASS is signed off, and this IP is
+not.
 
 ## Use
 
@@ -95,6 +98,7 @@ Python 3 with pytest, NumPy and (for the datasheet plots only) Matplotlib.
 | `make extracted`   | extracts both cells and writes the merged copies that the top-level benches simulate |
 | `make layout-rules`| the project's own LU.b and wide-line spacing measure on both cells   |
 | `make layout-png`  | the layout plots in doc/img/                                         |
+| `make seeds`       | the settled seeds of the duty and pushing benches, into benches/seeds.spice |
 | `make crossings`   | each block's shortest bench at the crossings of the ranges, into doc/runs/ |
 | `make records`     | the long review runs, written to doc/runs/ (`record-lm` and `record-r6` as well) |
 
