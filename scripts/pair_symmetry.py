@@ -9,45 +9,23 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_extracted import NetlistError, logical_lines, value  # noqa: E402
+
 # nets that trade places when the core is mirrored about its axis
 SWAP = {"xp": "xn", "xn": "xp", "gn1": "gn2", "gn2": "gn1", "gp1": "gp2", "gp2": "gp1"}
-
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?f?$", re.I)
-
-
-class NetlistError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 
-def farads(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise NetlistError(f"not a capacitance: {text}")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
 def capacitances(text):
     """{(net, net): fF} summed per unordered pair, and the names as written."""
     totals = defaultdict(float)
     written = {}
     for number, line in enumerate(logical_lines(text), 1):
+        line = line.strip()
         if not line or line[0] not in "cC":
             continue
         fields = line.split()
@@ -55,14 +33,14 @@ def capacitances(text):
         if len(fields) < 4 or len(values) != 1:
             raise NetlistError(f"line {number}: capacitor not understood: {line}")
         try:
-            value = farads(values[0]) * 1e15
+            femtofarads = value(values[0]) * 1e15
         except NetlistError as error:
             raise NetlistError(f"line {number}: {error}") from None
         first, second = fields[1], fields[2]
         for net in (first, second):
             written.setdefault(net.lower(), net)
         key = tuple(sorted((first.lower(), second.lower())))
-        totals[key] += value
+        totals[key] += femtofarads
     return totals, written
 
 

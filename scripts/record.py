@@ -29,6 +29,20 @@ class RecordError(Exception):
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
+def read_items(items, line):
+    """{name: value} from 'name=value, ...', line being the whole line for messages."""
+    values = {}
+    for item in items.split(", "):
+        name, sep, value = item.partition("=")
+        if not sep:
+            raise RecordError(f"unreadable figure '{item}' in: {line}")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError as error:
+            raise RecordError(f"unreadable value '{value}' in: {line}") from error
+    return values
+
+
 def parse_figures(text, bench):
     """Figures by corner from the 'BENCH CORNER: name=value, ...' lines."""
     figures = {}
@@ -36,20 +50,10 @@ def parse_figures(text, bench):
         match = FIGURE_LINE.match(line.strip())
         if not match or match.group(1) != bench:
             continue
-        values = {}
-        items = match.group(3).split(", ")
-        if "=" not in items[0]:
+        if "=" not in match.group(3).split(", ")[0]:
             figures.setdefault("messages", []).append(match.group(2) + ": " + match.group(3))
             continue
-        for item in items:
-            name, sep, value = item.partition("=")
-            if not sep:
-                raise RecordError(f"unreadable figure '{item}' in: {line}")
-            try:
-                values[name.strip()] = float(value)
-            except ValueError as error:
-                raise RecordError(f"unreadable value '{value}' in: {line}") from error
-        figures[match.group(2)] = values
+        figures[match.group(2)] = read_items(match.group(3), line)
     return figures
 
 

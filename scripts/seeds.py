@@ -102,15 +102,10 @@ def parse_settled(text):
         match = SETTLED_LINE.match(line.strip())
         if not match:
             continue
-        values = {}
-        for item in match.group(3).split(", "):
-            name, sep, value = item.partition("=")
-            if not sep:
-                raise SeedError(f"unreadable figure '{item}' in: {line}")
-            try:
-                values[name.strip()] = float(value)
-            except ValueError as error:
-                raise SeedError(f"unreadable value '{value}' in: {line}") from error
+        try:
+            values = record.read_items(match.group(3), line)
+        except record.RecordError as error:
+            raise SeedError(str(error)) from None
         supply = float(match.group(2)) if match.group(2) else None
         if "seed_v" not in values or "settled_amplitude_mv" not in values:
             raise SeedError(f"{BENCH} at {match.group(1)} printed no seed: {line}")

@@ -18,11 +18,19 @@ def run(path):
     return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
 
 
-def figure(result):
+def printed(result, name):
     assert result.returncode == 0, result.stderr
-    match = re.search(r"^pair_asymmetry_ff = (\S+)$", result.stdout, re.MULTILINE)
+    match = re.search(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
     assert match, result.stdout
     return float(match.group(1))
+
+
+def figure(result):
+    return printed(result, "pair_asymmetry_ff")
+
+
+def spread(result):
+    return printed(result, "pair_net_spread_ff")
 
 
 # ----------------------------------------------------------------------------
@@ -42,13 +50,6 @@ def test_order_does_not_matter():
     assert figure(first) == pytest.approx(0.3, abs=1e-3)
     assert figure(last) == pytest.approx(0.3, abs=1e-3)
     assert "gn2" in first.stdout.splitlines()[1] and "gn2" in last.stdout.splitlines()[1]
-
-
-def spread(result):
-    assert result.returncode == 0, result.stderr
-    match = re.search(r"^pair_net_spread_ff = (\S+)$", result.stdout, re.MULTILINE)
-    assert match, result.stdout
-    return float(match.group(1))
 
 
 def test_symmetric_netlist_gives_zero():
