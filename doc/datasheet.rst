@@ -85,7 +85,7 @@ slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
 from schematic block benches. All were printed by one ``.ci/run`` on a
-clean clone at commit be9e461 (run record ci_time, run 3).
+clean clone at commit c379cea (run record ci_time, run 4).
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
@@ -161,7 +161,7 @@ the gate and common-mode resistors are mirrored about the same axis, and XP
 and XN run on Metal4 to the cell edge. On the extracted core a wiring
 capacitance differs from its mirror image by at most 0.027 fF
 (pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
-most 0.078 fF (pair_net_spread, limit 0.1 fF, clean-clone run RUN4). Under
+most 0.078 fF (pair_net_spread, limit 0.1 fF). Under
 the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
 pad, a seventh of the 0.3 mV seed of the start-up row.
 
@@ -197,7 +197,8 @@ below.
 .. image:: img/pushing.png
 
 Both plots are made by scripts/plots.py from the clean-clone run at
-commit be9e461, with the extracted core and bias.
+commit be9e461 (run 3, with the same circuit and the same figures as
+run 4), with the extracted core and bias.
 
 7 Open items
 ============

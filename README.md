@@ -24,20 +24,17 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-be9e461 (run 3 of the run record ci_time in doc/runs), in its `signoff run`
+c379cea (run 4 of the run record ci_time in doc/runs), in its `signoff run`
 of signoff/bawosc.toml, signoff/bawosc_core.toml and
-signoff/bawosc_bias.toml. The rows duty_settling_mismatch and
-pair_net_spread were added after it, and pair_symmetry now pairs the
-extraction's unnamed nets, so these three come from the next clean-clone
-run, RUN4. The core and the bias are drawn and extracted, and the
-top-level benches (wake, supply, standby, pushing, noise, duty and the
-buffer benches) simulate the merged copies of their extracted netlists,
-with the detector and the buffer as schematics. The sign-off prints "on
-the schematic" for these rows because the merged copies are given as the
-cells' netlists. The detector benches (det_trip, det_sinks) run on the
-detector's schematic and are marked so. No figure comes from a model,
-because the model is not built yet. The table gives each row of the
-specification, then the project's own rows.
+signoff/bawosc_bias.toml. The core and the bias are drawn and extracted,
+and the top-level benches (wake, supply, standby, pushing, noise, duty and
+the buffer benches) simulate the merged copies of their extracted netlists,
+with the detector and the buffer as schematics. The sign-off prints "on the
+schematic" for these rows because the merged copies are given as the cells'
+netlists. The detector benches (det_trip, det_sinks) run on the detector's
+schematic and are marked so. No figure comes from a model, because the
+model is not built yet. The table gives each row of the specification, then
+the project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -67,10 +64,10 @@ specification, then the project's own rows.
 | det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
 | buffer_swing (% of VDD) | at least 80 | 101.4 | 83.0 | 96.6 | extracted core and bias | met |
 | duty_settling (%) | at most 1 | 0.32 | 0.05 | 0.14 | extracted core and bias | met |
-| duty_settling_mismatch (%, 20 samples) | at most 1 | RUN4_TYP | RUN4_SLOW | RUN4_FAST | extracted core and bias | met |
+| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.004 to 0.62 | 0.005 to 0.97 | 0.035 to 0.74 | extracted core and bias | met |
 | lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
 | core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.897 | 1.957 | 1.641 | Magic's flat netlist, bench bias | met |
-| pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | PAIR_A, PAIR_B | | | extracted core | met |
+| pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | 0.027, 0.078 | | | extracted core | met |
 | tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
