@@ -110,8 +110,8 @@ record-r6: rtl extracted
 	$(PYTHON) scripts/cpu_time.py
 
 # The duty and pushing benches start from these seeds, so they are made
-# again whenever the core, the bias or the resonator changes (duty_settling
-# fails on a stale seed).
+# again whenever an input listed in the table changes (tests/test_seeds.py
+# fails until they are).
 .PHONY: seeds
 seeds: rtl extracted
 	$(PYTHON) scripts/seeds.py

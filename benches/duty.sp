@@ -61,6 +61,9 @@ meas tran nr2 when v(clkb)=v(half) rise=41 td=160n
 meas tran nf1 when v(clkb)=v(half) fall=1 td=160n
 meas tran nf2 when v(clkb)=v(half) fall=41 td=160n
 
+* A let whose right side names a missing vector keeps the old value, so
+* each count starts from zero.
+let found = 0
 let found = length(pr1) + length(pr2) + length(pf1) + length(pf2)
 let found = found + length(nr1) + length(nr2) + length(nf1) + length(nf2)
 if found = 8
@@ -91,6 +94,7 @@ meas tran phigh max v(clk) from=160n to=180n
 meas tran nlow min v(clkb) from=160n to=180n
 meas tran nhigh max v(clkb) from=160n to=180n
 meas tran halfref avg v(half) from=160n to=180n
+let found = 0
 let found = length(plow) + length(phigh) + length(nlow) + length(nhigh)
 let found = found + length(halfref)
 if found = 5

@@ -45,6 +45,7 @@ meas tran third pp diff from=170n to=180n
 meas tran cm pp motional from=170n to=180n
 let lm = @l.xosc.xres.lm[inductance]
 let rm = @r.xosc.xres.rm[resistance]
+let found = 0
 let found = length(second) + length(third) + length(cm) + length(lm) + length(rm)
 if found = 5
   let tau = 2*lm/rm

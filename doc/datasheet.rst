@@ -84,8 +84,9 @@ The table gives the figures at the three corners: typ (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
-from schematic block benches. All were printed by one ``.ci/run`` on a
-clean clone at commit c379cea (run record ci_time, run 4).
+from schematic block benches. The figures of this section were printed by
+one ``.ci/run`` on a clean clone at commit c379cea (run record ci_time,
+run 4), except where another run record is named.
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
@@ -130,12 +131,14 @@ than the same fingers as separate devices. The drawn core's own
 configuration judges the flat netlist and reads 1.897, 1.957 and 1.641
 (core_margin, bench bias).
 
-Of the 0.713 mA at typ, the buffer takes about 455 uA, the core tail
-250 uA and the bias the rest. The buffer's two gain stages are biased from
+Of the 0.713 mA at typ the core tail takes about 230 uA (tail_nominal of
+signoff/bawosc_bias.toml, 229.9 uA on the extracted bias), and the buffer
+and the bias take the rest, most of it in the buffer. The buffer's two gain stages are biased from
 a 10 uA replica of the bias unit, so their current follows the reference
 and not the core's boost.
 
-At the crossings of the ranges (run record crossings) every row of the
+At the crossings of the ranges (run record crossings, extracted core and
+bias) every row of the
 core, the bias and the detector holds. The buffer holds every row at ss and
 -20 C, ff at 1.08 V and 85 C, tt at -20 C and 85 C and ff with worst-case
 passives, and swings only 61.3 % of VDD at ss, 1.08 V and -20 C with
@@ -161,7 +164,8 @@ the gate and common-mode resistors are mirrored about the same axis, and XP
 and XN run on Metal4 to the cell edge. On the extracted core a wiring
 capacitance differs from its mirror image by at most 0.027 fF
 (pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
-most 0.078 fF (pair_net_spread, limit 0.1 fF). Under
+most 0.078 fF (pair_net_spread, limit 0.1 fF), both from
+signoff/bawosc_core.toml in clean-clone run 4. Under
 the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
 pad, a seventh of the 0.3 mV seed of the start-up row.
 
@@ -176,12 +180,13 @@ side, and the PMOS mirror is drawn ABBA with dummies.
 The project's own measure of LU.b and of the wide-line spacing rules
 (``make layout-rules``) finds no violation in either cell. Extraction adds
 about 16 fF to each pad, against the plan's 20 fF. On the layout before
-the pairs were drawn symmetric it added 2.8 to 3.2 fF to each NMOS gate
+the pairs were drawn symmetric (commit c07a16c, read from the divider
+ratio at 2.53 GHz on the extracted core against the schematic) it added 2.8 to 3.2 fF to each NMOS gate
 node and 1.7 to 1.8 fF to each PMOS gate node, which is 21 % and 6 % of
 the device gate capacitance and 4.2 to 4.7 % and 1.5 % of the coupling
 network's. The symmetric redraw adds up to 0.8 fF more on a gate node, and
-these ratios have not been read on it again. Both plots are made by scripts/layout_png.py from the
-built GDS.
+these ratios have not been read on it again. Both plots are made by
+scripts/layout_png.py from the built GDS.
 
 6 Typical curves
 ================

@@ -294,6 +294,17 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - Each crossing is a corner of the crossings configuration, and the
        duty bench there takes its seed from a settled run at the same
        crossing.
+   * - With CLKB missing, the duty bench still printed a swing of 100 %
+     - An ngspice ``let`` whose right side names a missing vector fails and
+       keeps the variable's old value. The swing block's count of found
+       measures inherited 4 from the duty block and reached 5 with the
+       reference level alone, so it printed CLK's levels as the swing.
+       The sign-off voids a run that shows an ngspice error, so no figure
+       of CI or of the records was taken from such a run, but the deck's
+       own output was wrong.
+     - Every count of found measures starts from zero.
+       tests/test_deck_measures.py runs the control blocks of duty.sp and
+       settled.sp on known signals, among them one with CLKB left out.
    * - Typical wakes from +0.3 mV and -0.3 mV seeds on the extracted core
        differ by 3.63 % in start-up, against 3 %
      - The boost release moved by one 31 ns sequencer clock. The drawn pair

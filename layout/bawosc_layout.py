@@ -503,10 +503,12 @@ def draw_core(layout):
     left_edge = -outer
     cn_center, cp_center = (pair_y + n_top + 2.0) / 2, (p_far + p_near) / 2 + 0.3
     caps = []
-    for side, inner_x, center, landing, g_left, g_right in (
-            (s["cn_side"], cap_inner["cn"], cn_center, landing_n, g_far, g_far),
-            (s["cp_side"], cap_inner["cp"], cp_center, landing_p, p_near, p_near)):
-        for sign, gate_y in ((-1, g_left), (1, g_right)):
+    # Both halves reach their cap on the same gate line, since the lines
+    # trade places on the axis.
+    for side, inner_x, center, landing, gate_y in (
+            (s["cn_side"], cap_inner["cn"], cn_center, landing_n, g_far),
+            (s["cp_side"], cap_inner["cp"], cp_center, landing_p, p_near)):
+        for sign in (-1, 1):
             mim_x = -(inner_x + side) if sign < 0 else inner_x
             mim_y = center - side / 2
             d.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim_x, mim_y)
@@ -548,8 +550,8 @@ def draw_core(layout):
     rp_low, rp_high = rp_y - 0.28, rp_top + 0.28
     rn_high = resistor_y + s["rn_l"] + 0.28
     rc_high = resistor_y + s["rc_l"] + 0.28
+    gate_n, gate_p = g_far, p_near
     for sign in (-1, 1):
-        gate_n, gate_p = g_far, p_near
         rc, rn, rp, dummy = (sign * columns[name] for name in ("RC", "RN", "RP", "DUMMY"))
         # pad end of RC
         d.cut(VIA[1], rc, low, 0.19)

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import seeds  # noqa: E402
 from record import CIRCUIT  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,7 +32,7 @@ CROSSINGS = [
 
 # benches that start from a settled seed, found first at the same crossing
 SEEDED = {"duty": "settled_seed"}
-SETTLED = "settled"
+SETTLED = seeds.BENCH
 
 # (block, bench)
 BENCHES = [
@@ -107,13 +108,15 @@ def command_for(crossing, bench, index, at=None):
 
 def settled_seed(text, returncode):
     """The seed that a settled run printed, in volts."""
-    figures, _, failures = read_output(text, SETTLED, returncode)
-    failures = [failure for failure in failures if "judged no row" not in failure]
-    if failures:
-        raise CrossingError("; ".join(failures))
-    seed = figures.get("seed_v")
-    if not isinstance(seed, float) or not 0 < seed < 100:
-        raise CrossingError(f"{SETTLED} printed no plausible seed_v: {seed}")
+    if returncode != 0:
+        raise CrossingError(f"signoff sim exited with {returncode}")
+    try:
+        found = seeds.parse_settled(text)
+    except seeds.SeedError as error:
+        raise CrossingError(str(error)) from None
+    if len(found) != 1:
+        raise CrossingError(f"{len(found)} settled runs printed a seed, not one")
+    seed, _ = found.popitem()[1]
     return seed
 
 

@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_deck_measures.py: control blocks of the seeded benches on known signals
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def control_block(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    start, end = text.index(".control"), text.index(".endc")
+    return text[start:end + len(".endc")]
+
+
+def tran_line(deck):
+    return next(line for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith(".tran"))
+
+
+def run(tmp_path, deck, signals, params="", drop=None):
+    """Figures that the deck's own measurements print on the signals of a case."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    circuit = (CASES / signals).read_text()
+    if drop:
+        circuit = "\n".join(line for line in circuit.splitlines() if not line.startswith(drop))
+    text = "\n".join([f"* {deck} on {signals}", circuit, params, ".option method=trap",
+                      tran_line(deck), control_block(deck), ".end", ""])
+    path = tmp_path / "measure.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return {name: float(value) for name, value in PRINTED.findall(result.stdout)}
+
+
+# ----------------------------------------------------------------------------
+# settled.sp
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_settled_amplitude_and_seed(tmp_path, step):
+    # growing and decaying envelopes both settle at 235 mV, seed 20 x 0.235 V
+    figures = run(tmp_path, "settled.sp", "settled_signals.spice", f".param step={step}")
+    assert figures["envelope_tau_ns"] == pytest.approx(128.77, rel=1e-3)
+    assert figures["settled_amplitude_mv"] == pytest.approx(235.0, rel=5e-3)
+    assert figures["seed_v"] == pytest.approx(4.7, rel=5e-3)
+
+
+def test_settled_without_its_resistor_prints_no_seed(tmp_path):
+    figures = run(tmp_path, "settled.sp", "settled_signals.spice", drop="Rm ")
+    assert "seed_v" not in figures and "settled_amplitude_mv" not in figures
+
+
+# ----------------------------------------------------------------------------
+# duty.sp
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("clk, clkb", [(0.45, 0.53), (0.53, 0.45)])
+def test_duty_takes_the_output_farther_from_half(tmp_path, clk, clkb):
+    figures = run(tmp_path, "duty.sp", "duty_signals.spice", f".param duty_clk={clk} duty_clkb={clkb}")
+    assert figures["duty_clk_pct"] == pytest.approx(100 * clk, abs=0.05)
+    assert figures["duty_clkb_pct"] == pytest.approx(100 * clkb, abs=0.05)
+    assert figures["duty_pct"] == pytest.approx(45.0, abs=0.05)
+
+
+def test_swing_takes_the_narrower_levels(tmp_path):
+    # highest low 0.1 V and lowest high 1.1 V against a 0.6 V half level
+    figures = run(tmp_path, "duty.sp", "duty_signals.spice")
+    assert figures["swing_low_pct"] == pytest.approx(100 * 0.1 / 1.2, abs=0.05)
+    assert figures["swing_high_pct"] == pytest.approx(100 * 1.1 / 1.2, abs=0.05)
+    assert figures["swing_pct"] == pytest.approx(100 / 1.2, abs=0.05)
+
+
+@pytest.mark.parametrize("early, late, change", [(0.4, 0.44, 10.0), (0.44, 0.4, 100 * 0.04 / 0.44)])
+def test_amplitude_change_either_way(tmp_path, early, late, change):
+    figures = run(tmp_path, "duty.sp", "duty_signals.spice", f".param early={early} late={late}")
+    assert figures["amplitude_change_pct"] == pytest.approx(change, rel=2e-3)
+
+
+def test_duty_without_clkb_prints_no_duty(tmp_path):
+    figures = run(tmp_path, "duty.sp", "duty_signals.spice", drop="Vclkb ")
+    assert "duty_pct" not in figures and "swing_pct" not in figures
