@@ -24,17 +24,17 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-c379cea (run 4 of the run record ci_time in doc/runs), in its `signoff run`
-of signoff/bawosc.toml, signoff/bawosc_core.toml and
-signoff/bawosc_bias.toml. The core and the bias are drawn and extracted,
-and the top-level benches (wake, supply, standby, pushing, noise, duty and
-the buffer benches) simulate the merged copies of their extracted netlists,
-with the detector and the buffer as schematics. The sign-off prints "on the
-schematic" for these rows because the merged copies are given as the cells'
-netlists. The detector benches (det_trip, det_sinks) run on the detector's
-schematic and are marked so. No figure comes from a model, because the
-model is not built yet. The table gives each row of the specification, then
-the project's own rows.
+c379cea (run 4 of the run record ci_time in doc/runs, and the same in run 5
+at 4241c00), in its `signoff run` of signoff/bawosc.toml,
+signoff/bawosc_core.toml and signoff/bawosc_bias.toml. The core and the
+bias are drawn and extracted, and the top-level benches (wake, supply,
+standby, pushing, noise, duty and the buffer benches) simulate the merged
+copies of their extracted netlists, with the detector and the buffer as
+schematics. The sign-off prints "on the schematic" for these rows because
+the merged copies are given as the cells' netlists. The detector benches
+(det_trip, det_sinks) run on the detector's schematic and are marked so. No
+figure comes from a model, because the model is not built yet. The table
+gives each row of the specification, then the project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
