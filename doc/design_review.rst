@@ -203,7 +203,7 @@ feedback loops dominated by Rf Cin near 50 MHz.
 
 The revised plan (buffer repair, layout, model and CI budget) was reviewed
 once more by reading and hand calculation, and gave the four findings
-below. The model is not built yet, so L2 and L3 stand as found.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -230,18 +230,27 @@ below. The model is not built yet, so L2 and L3 stand as found.
        release, which a static limiter switched from the enable edge has
        neither of.
      - fails model_agreement
-     - Not built yet. The model is to carry an EN-driven RC lag on G and a
-       lagged limiter, fitted from an enable transient and four or more
-       amplitudes.
-     - Listed as model and model_agreement in signoff/pending.
+     - The model's G comes up through an RC node driven by EN and a tanh
+       of its level, fitted to the small-signal conductance after the
+       enable edge (95 ns to half at typ), and the limiter's G, limit,
+       shape and loss are fitted at seven amplitudes for nominal and
+       boost. The limiter reads the amplitude through a lag, which fits to
+       its 1 ns floor on the extracted core, whose boosted equilibrium is
+       itself near 1 V.
+     - CI: model_agreement at typ (model bench). Record
+       ``model_agreement`` at typ, slow and fast
+       (``make record-model-agreement``).
    * - L3
      - With the boost fingers tied to VSS the block runs see the same
        netlist, so the model and the transistor wake agree and the planted
        model fault is not caught.
      - fault check fails
-     - Not built yet. A fit bench is to print g_boost_ratio with a row of
-       at least 1.5, and the fault is to be aimed at that row.
-     - Listed as fault_model in signoff/pending.
+     - The fit bench model_fit prints g_boost_ratio, the small-signal
+       negative conductance at boost over nominal (2.17 at typ on the
+       extracted core), held at 1.5 or more by a project row. The fault
+       ties the boost fingers' gate to VSS in the schematic and the
+       layout, and reads 0.999.
+     - CI: [[fault]] core_boost_off on the g_boost_ratio row.
    * - L4
      - 63 duty runs, a longer duty window, the model bench and flat
        extracted netlists come to 36 to 39 min of CI.

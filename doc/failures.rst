@@ -373,3 +373,45 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        to 0.05 fF and pair_net_spread the summed differences of one net to
        0.1 fF. With the unnamed resistor nets paired by their place about
        the axis they read 0.027 fF and 0.078 fF.
+
+6 Model
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first model wake grew to about 100 V in 300 ns
+     - A negative conductance that holds down to dc sees only capacitors
+       across the pads (C0, Cm and its own), so the differential dc mode
+       runs away at G/C, faster than the resonator grows.
+     - The conductance acts through a high-pass of 0.25 ns, about the
+       core's gate-bias corner, and the fit takes its in-phase share and
+       its susceptance out of the measured admittance. The mode is stable
+       while 0.25 ns times the small-signal G stays under the 1.05 pF
+       across the pads.
+   * - The limiting form alone fitted the measured conductance with a 54 %
+       residual
+     - The fundamental current of the extracted core peaks near 0.45 V
+       (nominal) and then falls, because the pair runs out of headroom, so
+       the net conductance reaches zero at a finite amplitude. A limited
+       current can only saturate.
+     - A parallel loss is fitted with G, the limit and the shape. At
+       nominal the four fit to 0.3 % (rms over the largest conductance).
+   * - Fitted alone, the boosted curve traded G against the loss (G of
+       10 mS against 8.7 mS of loss)
+     - The boosted conductance is close to a parabola over the driven
+       range, which fixes only the small-signal value and the curvature.
+       The high-pass then adds a susceptance in proportion to G, so the
+       pads would gain about 150 fF once the limiting set in.
+     - The loss is fitted at nominal and held for boost, where G, the limit
+       and the shape are fitted (2.8 % residual at typ).
+   * - The planted boost fault stopped the fit bench instead of failing
+       the g_boost_ratio row
+     - With the boost fingers on VSS the release has no conductance step,
+       so its lag ran to the end of its range.
+     - Below a 10 % step the boost lag stands at its floor, which leaves the
+       model unchanged, and the bench prints the ratio.

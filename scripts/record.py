@@ -163,12 +163,26 @@ def judge_r8(figures):
     ])
 
 
+def judge_model(figures):
+    lines, misses = [], []
+    for corner in CORNERS:
+        model = need(figures, "model", corner, "startup_model_us")
+        transistor = need(figures, "model", corner, "startup_transistor_us")
+        error = need(figures, "model", corner, "error_pct")
+        lines.append(f"{corner:5s} start-up model {model:.4g} us  transistors {transistor:.4g} us  "
+                     f"error {error:.3g} % (limit 15 %)")
+        if error > 15:
+            misses.append(f"error {error:.3g} % at {corner}")
+    return lines, misses
+
+
 RECORDS = {
     "lm_select": ("Lm from one typical run at a 2 ps step", {"lm_select": ["typ"]}, judge_lm),
     "r1_wakes": ("symmetric wake with no seed, and two wakes 1 us apart", {"wake_noseed": ["typ"], "wake_twice": ["typ"]}, judge_r1),
     "r4_dead_detector": ("wake whose detector threshold is never reached", {"wake_dead_detector": list(CORNERS)}, judge_r4),
     "r5_half_step": ("typical wake at half the step", {"wake": ["typ"], "wake_half_step": ["typ"]}, judge_r5),
     "r8_seeds": ("typical wakes from +0.3 mV and -0.3 mV seeds", {"wake": ["typ"], "wake_seed_minus": ["typ"]}, judge_r8),
+    "model_agreement": ("start-up of the Verilog-A model against the transistors", {"model": list(CORNERS)}, judge_model),
 }
 
 

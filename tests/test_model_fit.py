@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# test_model_fit.py: fit of the amplifier model on known characteristics
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
+import model_fit as fit  # noqa: E402
+
+AMPLITUDES = [0.02, 0.1, 0.25, 0.4, 0.55, 0.7, 0.9]
+PERIOD = 1 / fit.FREQUENCY
+
+
+def close(value, expected, tolerance=0.02):
+    return abs(value / expected - 1) < tolerance
+
+
+# ----------------------------------------------------------------------------
+# Describing function
+# ----------------------------------------------------------------------------
+
+def test_describing_fit_recovers_its_own_form():
+    g, limit, shape, loss = 1.6e-3, 1.2e-3, 2.0, 1.0e-3
+    data = fit.conductance(AMPLITUDES, g, limit, shape, loss)
+    found = fit.fit_describing(AMPLITUDES, data)
+    assert close(found[0], g) and close(found[1], limit) and close(found[2], shape)
+    assert close(found[3], loss)
+    assert found[4] < 0.1
+
+
+def test_describing_fit_with_loss_given_recovers_steep_shape():
+    g, limit, shape, loss = 2.3e-3, 1.4e-3, 3.2, 1.0e-3
+    amplitudes = [0.02, 0.15, 0.35, 0.55, 0.75, 0.95, 1.15]
+    data = fit.conductance(amplitudes, g, limit, shape, loss)
+    found = fit.fit_describing(amplitudes, data, loss)
+    assert close(found[0], g) and close(found[1], limit) and close(found[2], shape)
+    assert found[3] == loss
+
+
+def test_describing_fit_takes_amplitudes_in_either_order():
+    data = fit.conductance(AMPLITUDES, 1.6e-3, 1.2e-3, 2.0, 1.0e-3)
+    forward = fit.fit_describing(AMPLITUDES, data)
+    backward = fit.fit_describing(AMPLITUDES[::-1], data[::-1])
+    assert np.allclose(forward[:4], backward[:4], rtol=1e-3)
+
+
+def test_describing_fit_reports_a_bad_shape_as_residual():
+    data = np.array(fit.conductance(AMPLITUDES, 1.6e-3, 1.2e-3, 2.0, 1.0e-3))
+    data[3] *= 1.3
+    assert fit.fit_describing(AMPLITUDES, data)[4] > 1
+
+
+@pytest.mark.parametrize("amplitudes, conductances", [
+    ([0.1, 0.2, 0.3], [1e-3, 0.9e-3, 0.8e-3]),
+    ([0.1, 0.2, 0.3, 0.4], [1e-3, float("nan"), 0.8e-3, 0.7e-3]),
+    ([0.1, 0.2, 0.3, 0.4], [1e-3, 0.9e-3, 0.8e-3]),
+    ([0.1, 0.1, 0.1, 0.1], [1e-3, 0.9e-3, 0.8e-3, 0.7e-3]),
+    ([0.1, 0.2, 0.3, 0.4], [-1e-3, -0.9e-3, -0.8e-3, -0.7e-3]),
+])
+def test_describing_fit_refuses_missing_or_garbled_data(amplitudes, conductances):
+    with pytest.raises(fit.FitError):
+        fit.fit_describing(amplitudes, conductances)
+
+
+# ----------------------------------------------------------------------------
+# Fundamental of each period
+# ----------------------------------------------------------------------------
+
+def admittance_run(g, c, amplitude=0.5, periods=20, points=100):
+    time = np.arange(periods * points + 1) * PERIOD / points
+    voltage = amplitude * np.sin(fit.OMEGA * time)
+    current = g * voltage + c * amplitude * fit.OMEGA * np.cos(fit.OMEGA * time)
+    return time, voltage, current
+
+
+def test_periods_read_conductance_capacitance_and_amplitude():
+    time, voltage, current = admittance_run(-0.6e-3, 45e-15)
+    middle, amplitude, admittance = fit.periods(time, voltage, current, 0, 10 * PERIOD)
+    assert len(middle) == 10
+    assert np.allclose(amplitude, 0.5, rtol=1e-3)
+    assert np.allclose(admittance.real, -0.6e-3, rtol=1e-3)
+    assert np.allclose(admittance.imag / fit.OMEGA, 45e-15, rtol=1e-3)
+
+
+def test_periods_keep_the_sign_of_the_conductance():
+    time, voltage, current = admittance_run(0.6e-3, 45e-15)
+    assert fit.periods(time, voltage, current, 0, 10 * PERIOD)[2].real.mean() > 0
+
+
+def test_periods_refuse_a_window_outside_the_run():
+    time, voltage, current = admittance_run(-0.6e-3, 45e-15)
+    with pytest.raises(fit.FitError):
+        fit.periods(time, voltage, current, 0, 40 * PERIOD)
+
+
+def test_steps_find_each_level():
+    time = np.linspace(0, 100e-9, 1001)
+    level = np.where(time < 40e-9, 0.02, np.where(time < 70e-9, 0.4, 0.7))
+    spans = fit.steps(time, level)
+    assert [round(span[2], 3) for span in spans] == [0.02, 0.4, 0.7]
+    assert abs(spans[1][0] - 40e-9) < 0.2e-9
+
+
+# ----------------------------------------------------------------------------
+# Time constants
+# ----------------------------------------------------------------------------
+
+def test_release_recovers_its_lag():
+    times = np.arange(100) * PERIOD + 30e-9
+    data = fit.release(times, 30e-9, 0.6e-3, 1.3e-3, 4e-9)
+    assert close(fit.fit_release(times, data, 30e-9, 0.6e-3, 1.3e-3), 4e-9)
+
+
+def test_enable_recovers_delay_and_width():
+    times = np.arange(400) * PERIOD + 5e-9
+    data = fit.enable_ramp(times, 5e-9, 137e-9, 0.07, 0.6e-3, 1.3e-3, 2e-9, 0.24e-3)
+    tau, width = fit.fit_enable(times, data, 5e-9, 0.6e-3, 1.3e-3, 2e-9, 0.24e-3)
+    assert close(tau, 137e-9) and close(width, 0.07)
+
+
+def test_enable_refuses_a_core_that_never_starts():
+    times = np.arange(400) * PERIOD
+    with pytest.raises(fit.FitError):
+        fit.fit_enable(times, np.full(400, -0.24e-3), 0, 0.6e-3, 1.3e-3, 2e-9, 0.24e-3)
+
+
+def test_lag_recovers_a_slow_envelope_and_floors_a_fast_one():
+    amplitudes = np.repeat([0.2, 0.5, 0.8], 60)
+    params = (1.6e-3, 1.2e-3, 2.0, 1.0e-3)
+    slow = fit.conductance(fit.lagged(amplitudes, PERIOD, 20e-9, 0.02), *params)
+    assert close(fit.fit_lag([(amplitudes, slow, 0.02, *params)], 1e-9), 20e-9)
+    fast = fit.conductance(amplitudes, *params)
+    assert fit.fit_lag([(amplitudes, fast, 0.02, *params)], 1e-9) == 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Model parameters and bench output
+# ----------------------------------------------------------------------------
+
+def test_model_conductance_restores_the_in_phase_share():
+    g, limit = fit.model_conductance(1.6e-3, 1.2e-3)
+    assert close(g * fit.COUPLING_REAL, 1.6e-3, 1e-9)
+    assert close(g / limit, 1.6e-3 / 1.2e-3, 1e-9)
+
+
+def test_model_capacitance_adds_back_the_high_pass():
+    extra = 2e-3 * fit.COUPLING_IMAG / fit.OMEGA
+    assert close(fit.model_capacitance(45e-15 * fit.OMEGA, 2e-3), 45e-15 + extra, 1e-9)
+    assert extra > 0
+
+
+def test_printed_values_need_exactly_one_line():
+    text = "nominal_g = -0.0006\nboost_g = -0.0013\nboost_g = -0.0013\n"
+    assert model_bench.printed(text, ["nominal_g"]) == {"nominal_g": -0.0006}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed(text, ["boost_g"])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("nominal_g = x\n", ["nominal_g"])
+
+
+def write_wake(path, release, final, grow_until=0.7e-6, stop=2.52e-6):
+    step = 20e-12
+    time = np.arange(0, stop, step)
+    envelope = np.where(time < grow_until, 0.95 * np.exp((time - grow_until) / 50e-9), 0.95)
+    after = time > release
+    envelope[after] = final + (0.95 - final) * np.exp(-(time[after] - release) / 60e-9)
+    diff = envelope * np.sin(fit.OMEGA * time)
+    boost = np.where((time > 20e-9) & (time < release), 1.2, 0.0)
+    enable = np.where(time > 20e-9, 1.2, 0.0)
+    timeout = np.zeros_like(time)
+    columns = [time, diff, time, boost, time, timeout, time, enable]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_wake_startup_reads_the_band_entry_after_release(tmp_path):
+    path = tmp_path / "model_wake.txt"
+    write_wake(path, 0.77e-6, 0.47)
+    figures = model_bench.wake_startup(path, 1.2)
+    assert abs(figures["release_us"] - 0.75) < 0.01
+    assert abs(figures["amplitude_mv"] - 470) < 5
+    # 1 dB above 0.47 V is 0.527 V, reached 60 ns * ln(0.48/0.057) after release
+    expected = 0.77 + 0.060 * math.log(0.48 / 0.057) - 0.02
+    assert abs(figures["startup_us"] - expected) < 0.01
+
+
+def test_wake_startup_refuses_a_wake_that_never_releases(tmp_path):
+    path = tmp_path / "model_wake.txt"
+    write_wake(path, 3e-6, 0.47)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.wake_startup(path, 1.2)
+
+
+def test_wake_startup_refuses_a_garbled_record(tmp_path):
+    path = tmp_path / "model_wake.txt"
+    path.write_text("0 0.1 0 1.2\n1e-9 x 1e-9 1.2\n")
+    with pytest.raises(Exception):
+        model_bench.wake_startup(path, 1.2)
