@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl wake test pytest signoff pending clean layout layout-png extracted
+.PHONY: all rtl wake test pytest signoff pending clean layout layout-png extracted datasheet datasheet-plots
 
 # typical wake
 all: wake
@@ -27,7 +27,7 @@ test: rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extracted
+signoff: rtl extracted model
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS); \
@@ -63,6 +63,17 @@ build/extracted/%.merged.spice: build/gds/bawosc_core.gds cells/%.spice scripts/
 	$(PYTHON) scripts/merge_extracted.py build/extracted/$*.spice $@ --schematic cells/$*.spice
 
 # ----------------------------------------------------------------------------
+# Verilog-A models
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+model: build/model/bawosc_amp.osdi build/model/bawosc_det.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Sequencer testbench and reset test
 # ----------------------------------------------------------------------------
 
@@ -87,7 +98,7 @@ logic-reset: build/rtl/seq_reset.vvp
 
 RECORD := $(PYTHON) scripts/record.py
 
-.PHONY: records record-lm record-r1 record-r4 record-r5 record-r8 record-r6
+.PHONY: records record-lm record-r1 record-r4 record-r5 record-r8 record-r6 record-model-seeds
 record-lm: rtl extracted
 	$(RECORD) lm_select
 
@@ -106,8 +117,21 @@ record-r8: rtl extracted
 records: rtl extracted
 	$(RECORD) r1_wakes r4_dead_detector r5_half_step r8_seeds
 
+# model against transistors at the three corners, before the model records
+.PHONY: record-model-agreement
+record-model-agreement: rtl extracted model
+	$(RECORD) model_agreement
+
 record-r6: rtl extracted
 	$(PYTHON) scripts/cpu_time.py
+
+# Model start-up over 1000 kT/C seeds at typ, after a fit of its own. Each
+# wake is a single-thread ngspice run of about 25 s, and other runs share the
+# cores, so MODEL_SEEDS_JOBS stays below nproc.
+MODEL_SEEDS_JOBS ?= 5
+
+record-model-seeds: rtl extracted model
+	$(PYTHON) scripts/model_records.py -j $(MODEL_SEEDS_JOBS)
 
 # The duty and pushing benches start from these seeds, so they are made
 # again whenever an input listed in the table changes (tests/test_seeds.py
@@ -128,3 +152,18 @@ crossings:
 .PHONY: layout-rules
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/bawosc_core.gds build/gds/bawosc_bias.gds
+
+# ----------------------------------------------------------------------------
+# Datasheet grid of supply and temperature at tt
+# ----------------------------------------------------------------------------
+
+# Each wake takes 15 to 25 CPU-min, so JOBS sets how many run at once
+# (make datasheet JOBS=3). DATASHEET_BENCHES reruns only some benches and
+# keeps the record's other runs (DATASHEET_BENCHES=model_wake).
+DATASHEET_BENCHES ?= wake,supply,model_wake
+
+datasheet: rtl extracted
+	$(PYTHON) scripts/datasheet.py -j $(JOBS) --benches $(DATASHEET_BENCHES)
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py doc/runs/datasheet.txt doc/img

@@ -34,8 +34,14 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 set num_threads=1
 save v(xp) v(xn) v(clkp) v(boost) v(timeout) v(en) v(det_en) v(half)
 save v(xosc.xdut.xdet.nh1) v(xosc.xdut.xdet.nr1) v(xosc.xdut.xdet.nref1)
+save v(vdd) i(vsup)
 run
-wrdata wake.txt v(xp)-v(xn) v(clkp) v(boost) v(timeout) v(en)
+
+* Supply power into VDD goes last, so readers of the first five columns and
+* the records that write only those stay as they are. Current into Vsup's
+* positive node is negative while it delivers power, hence the sign.
+let psup = -1*v(vdd)*i(vsup)
+wrdata wake.txt v(xp)-v(xn) v(clkp) v(boost) v(timeout) v(en) psup
 
 meas tran armed    when v(det_en)=v(half) rise=1
 meas tran disarmed when v(det_en)=v(half) fall=1

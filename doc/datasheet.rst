@@ -220,3 +220,58 @@ signoff/pending lists each with its figure.
   read against the device alone.
 - The plan's text still gives the third buffer cut's current and draws
   each pair of the core as one row.
+
+8 Supply and temperature
+========================
+
+The wake and the supply current were run at the typical process, with
+typical resistors, capacitors and HBTs, at every combination of 1.08, 1.2
+and 1.32 V with -20, 27 and 85 C (run record datasheet of 2026-12-24,
+``make datasheet``). The wake and supply figures come from the extracted
+core and bias with the detector and the buffer as schematics, run on
+commit e894567 with the wake bench's energy column not yet committed. The
+model column comes from the Verilog-A model's own wake (scripts/model_bench.py
+at commit e00fb2c) on the same netlists. The wake energy is the supply
+energy from the enable edge to the start-up time.
+
+The table below gives the figures at each combination. The model error is
+the model's start-up against the transistors', in percent.
+
+=======  ========  ========  =======  =========  =========  ========  ========  =====
+VDD (V)  Temp (C)  Start-up  Supply   Amplitude  Frequency  Energy    Model     Model
+                   (us)      (mA)     (mV)       (GHz)      (nJ)      (us)      (%)
+=======  ========  ========  =======  =========  =========  ========  ========  =====
+1.08     -20       0.988     0.639    424.9      2.5294     0.845     0.966     2.2
+1.08     27        1.062     0.621    420.7      2.5294     0.914     1.047     1.4
+1.08     85        1.229     0.585    398.3      2.5294     1.037     1.224     0.4
+1.20     -20       0.914     0.736    480.5      2.5294     0.974     0.693     24.2
+1.20     27        0.959     0.713    469.8      2.5294     1.026     0.949     1.1
+1.20     85        1.097     0.677    436.4      2.5294     1.156     1.092     0.5
+1.32     -20       0.848     0.811 *  516.8      2.5294     1.083     0.838     1.2
+1.32     27        0.934     0.783 *  497.0      2.5294     1.215     0.926     0.9
+1.32     85        1.076     0.746    455.6      2.5294     1.393     0.813     24.4
+=======  ========  ========  =======  =========  =========  ========  ========  =====
+
+Start-up stays below 1.23 us and the amplitude above 398 mV at every
+combination. At 85 C the wake is slower and the amplitude lower, and the
+wake energy rises with supply and temperature from 0.85 to 1.39 nJ. The supply current
+marked * exceeds 0.75 mA, which the specification sets at 1.2 V and 27 C
+only. ``signoff sim`` judges the row at every corner it is given, so those
+two runs are recorded as failed, with their figures. The frequency is
+printed to five digits (0.1 MHz), which does not resolve the 3.6 ppm of
+pushing in section 4. The model is within 2.2 % of the transistors except
+at 1.2 V and -20 C and at 1.32 V and 85 C, where it starts 0.22 us and
+0.26 us early.
+
+The wake figures against supply are shown below, one curve for each
+temperature, with the model's start-up dashed.
+
+.. image:: img/datasheet_wake.png
+
+The supply current, amplitude and frequency against supply are shown
+below. An open point comes from a run recorded as failed.
+
+.. image:: img/datasheet_steady.png
+
+Both plots are made by scripts/datasheet_plots.py from the run record
+(``make datasheet-plots``).

@@ -405,6 +405,75 @@ reading and hand calculation only. It gave the findings below.
      - The row and record were rewritten after the clean-clone run.
      - Record ``ci_time``.
 
+The Verilog-A model, its fit and model benches and the planted boost fault
+were then reviewed by one fresh pass that had no part in them, by reading,
+hand calculation and short runs, which gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model bench now prints error_pct at typ (1.06 %, 0.949 us from
+       the model against 0.959 us from its own transistor wake), but
+       signoff/pending still holds bawosc:spec:model_agreement. The
+       sign-off then finds nothing failing under that pending row and fails
+       the whole run. The rows model and fault_model still describe the
+       model and the boost fault as not built.
+     - fails CI
+     - Open. Remove the three rows, and bring L2 and L3 above and the
+       README up to date.
+     - A model bench run at typ on the extracted core and bias (error_pct
+       1.06). CI: the signoff run of signoff/bawosc.toml.
+   * - M2
+     - No test calls fit_corner or the error_pct line of
+       scripts/model_bench.py, which make the figure of the g_boost_ratio
+       row, the detector's trip and latency, residual_pct (the worse of
+       two fits) and the figure of model_agreement. A copy with the trip
+       taken as the slow-slope level plus the latency (422 mV in place of
+       386 mV at typ), residual_pct as the better fit and error_pct over
+       the model's start-up passes all 23 tests of tests/test_model_fit.py.
+     - untested figure
+     - Open. Tests that run fit_corner on synthetic block runs with a known
+       G, loss and boost ratio (ratio within 2 %), trips on both slopes
+       (trip and latency, and a failure when the faster slope trips lower)
+       and unequal residuals in both orders, and a test of error_pct from
+       known start-ups.
+     - Mutation run of a copy of scripts/model_bench.py against
+       tests/test_model_fit.py (23 passed).
+   * - M3
+     - The new work adds about 42 CPU-min to CI. The model bench at typ
+       takes 20.5 CPU-min (its transistor wake 16.5, the fit 3.5, the
+       model wake 0.5), model_fit takes 3.4 to 3.5 CPU-min a corner (about
+       2 min of wall time each), and the boost fault reruns the fit at all three corners.
+       Faults run after the rows with two jobs (51 s for three faults in
+       run 5 of ci_time), so this fault alone adds about 4 min of wall
+       time. In model mode the bench also runs its transistor wake beside
+       four fit decks, five ngspice processes in one job slot. From the
+       21.9 min of run 5 the estimate is 25 to 29 min against the 30 min
+       aim, not yet timed on a clean clone.
+     - risk
+     - Open. Time a clean-clone run into ci_time. In model mode run the fit
+       decks one at a time, because the 16.5 min transistor wake sets the
+       bench's time anyway.
+     - Record ``ci_time``. model_fit at slow and fast, timed (203 and
+       212 s of CPU).
+   * - M4
+     - The model wake has no dc path from XP or XN to ground, so its
+       operating point fails in every run (singular matrix at xp, gmin and
+       source stepping fail) and ngspice falls back to a transient
+       operating point. With 1 Gohm from each pad to ground the operating
+       point converges and start-up at typ moves from 0.9486 to
+       0.9478 us.
+     - risk
+     - Open. 1 Gohm from each pad to ground in benches/model/model_wake.sp.
+     - Model wake at typ with and without the two resistors.
+
 3 Review runs
 =============
 

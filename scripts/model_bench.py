@@ -151,6 +151,21 @@ def settled_levels(run, after):
     return points
 
 
+def detector_levels(trip_slow_mv, trip_fast_mv):
+    """Threshold (mV) and latency (ns) from the trip levels on the two slopes."""
+    latency = (trip_fast_mv - trip_slow_mv) / (DET_FAST - DET_SLOW)
+    if not latency > 0:
+        raise BenchError("the detector trips lower on the faster slope")
+    return trip_slow_mv - DET_SLOW * latency, latency
+
+
+def error_pct(model_us, transistor_us):
+    """Start-up error of the model, in % of the transistors' start-up."""
+    if not (model_us > 0 and transistor_us > 0):
+        raise BenchError("a start-up is not a positive time")
+    return 100 * abs(model_us - transistor_us) / transistor_us
+
+
 def fit_corner(ac, det, nominal, boost):
     """Model cards and printed figures from the block runs at one corner."""
     figures, cards = {}, {}
@@ -196,11 +211,7 @@ def fit_corner(ac, det, nominal, boost):
     enable_tau, enable_width = fit.fit_enable(times, rising, ENABLE_EDGE, small["nominal"][1],
                                               small["boost"][1], boost_tau, g_off)
 
-    # detector threshold and latency from the two slopes
-    latency = (det["trip_fast_mv"] - det["trip_slow_mv"]) / (DET_FAST - DET_SLOW)
-    if not latency > 0:
-        raise BenchError("the detector trips lower on the faster slope")
-    trip = det["trip_slow_mv"] - DET_SLOW * latency
+    trip, latency = detector_levels(det["trip_slow_mv"], det["trip_fast_mv"])
 
     # model cards
     for name in ("nominal", "boost"):
@@ -369,7 +380,7 @@ def main():
             figures["startup_transistor_us"] = wake["startup_us"]
             figures["amplitude_model_mv"] = model["amplitude_mv"]
             figures["amplitude_transistor_mv"] = wake["amplitude_mv"]
-            figures["error_pct"] = 100 * abs(model["startup_us"] - wake["startup_us"]) / wake["startup_us"]
+            figures["error_pct"] = error_pct(model["startup_us"], wake["startup_us"])
         else:
             fitted, cards = fit_mode(folder, header, args.workers, vdd)
             figures.update(fitted)

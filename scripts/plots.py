@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bawosc_measure as measure  # noqa: E402
 import pushing_post  # noqa: E402
+import wake_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"slow": "ss, 1.08 V, -20 C", "typ": "tt, 1.2 V, 27 C", "fast": "ff, 1.32 V, 85 C"}
@@ -29,7 +30,7 @@ def wake_curves(folder, output):
         path = folder / corner / "wake.txt"
         if not path.exists():
             continue
-        time, (diff, _, boost, _, enable) = measure.read_wrdata(path, 5)
+        time, (diff, _, boost, _, enable), _ = wake_post.read_wake(path)
         peak_time, peak_value = measure.envelope(time, diff)
         start = measure.edge_after(time, enable, enable.max() / 2, "rise", 0.0)
         top.semilogy(1e6 * (peak_time - start), 1e3 * np.abs(peak_value), color=COLOURS[corner], label=label)

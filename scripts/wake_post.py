@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wake_post.py: start-up, amplitude and frequency of a wake
+# wake_post.py: start-up, amplitude, frequency and energy of a wake
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -7,14 +7,45 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bawosc_measure as measure  # noqa: E402
 
 FINAL_WINDOW = 100e-9
 
+# XP-XN, CLK, BOOST, TIMEOUT and EN, then the supply power where the deck
+# writes it (the records' own wake decks do not)
+WAVES = 5
+WAVES_AND_SUPPLY = 6
+
+
+def read_wake(path):
+    """Time, the five waves and the supply power, or None for a record without it."""
+    try:
+        with open(path) as handle:
+            fields = len(handle.readline().split())
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}")
+    columns = WAVES if fields == 2 * WAVES else WAVES_AND_SUPPLY
+    time, waves = measure.read_wrdata(path, columns)
+    supply = waves[WAVES] if columns == WAVES_AND_SUPPLY else None
+    return time, waves[:WAVES], supply
+
+
+def supply_energy(time, power, start, stop):
+    """Trapezoidal integral of the supply power from start to stop, in joules."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"energy window {start:.4g} s to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, power)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_power = np.concatenate([[edges[0]], power[inside], [edges[1]]])
+    return float(np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time)))
+
 
 def wake_figures(path, vdd):
-    time, (diff, clock, boost, timeout, enable) = measure.read_wrdata(path, 5)
+    time, (diff, clock, boost, timeout, enable), supply = read_wake(path)
     half = vdd / 2
     stop = time[-1]
     figures, problems = {}, []
@@ -46,6 +77,16 @@ def wake_figures(path, vdd):
     else:
         start = measure.startup_time(peak_time, peak_value, final, enable_edge, release)
         figures["startup_us"] = 1e6 * start
+
+        # A supply that takes no energy has its sign or its column wrong.
+        if supply is None:
+            problems.append("the record has no supply column, so the wake has no energy figure")
+        else:
+            energy = supply_energy(time, supply, enable_edge, enable_edge + start)
+            if energy > 0:
+                figures["energy_nj"] = 1e9 * energy
+            else:
+                problems.append(f"the supply energy of the wake is {energy:.4g} J, not positive")
     return figures, problems
 
 

@@ -201,3 +201,18 @@ def test_wake_startup_refuses_a_garbled_record(tmp_path):
     path.write_text("0 0.1 0 1.2\n1e-9 x 1e-9 1.2\n")
     with pytest.raises(Exception):
         model_bench.wake_startup(path, 1.2)
+
+
+def test_detector_levels_split_threshold_and_latency():
+    trip, latency = model_bench.detector_levels(404.2, 565.8)
+    assert abs(latency - 17.96) < 0.01
+    assert abs(trip - 386.24) < 0.01
+    with pytest.raises(model_bench.BenchError):
+        model_bench.detector_levels(565.8, 404.2)
+
+
+def test_error_is_taken_over_the_transistors_start_up():
+    assert abs(model_bench.error_pct(0.8, 1.0) - 20) < 1e-9
+    assert abs(model_bench.error_pct(1.0, 0.8) - 25) < 1e-9
+    with pytest.raises(model_bench.BenchError):
+        model_bench.error_pct(0.9, 0.0)

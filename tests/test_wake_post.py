@@ -19,7 +19,8 @@ F0 = 2.53e9
 VDD = 1.2
 
 
-def record(path, release=0.8e-6, timeout=False, final=0.5, tau=100e-9, enable=20e-9, freq=F0):
+def record(path, release=0.8e-6, timeout=False, final=0.5, tau=100e-9, enable=20e-9, freq=F0,
+           power=1e-3, supply=True):
     time = np.arange(0.0, 2.52e-6, 4e-12)
     since = np.clip(time - enable, 0, None)
     amplitude = final * (1 - np.exp(-since / tau))
@@ -31,6 +32,8 @@ def record(path, release=0.8e-6, timeout=False, final=0.5, tau=100e-9, enable=20
         boost[time > enable + release] = 0.0
     flag = np.where(time > 2.99e-6 if not timeout else time > 2.0e-6, VDD, 0.0)
     columns = [diff, clock, boost, flag, en]
+    if supply:
+        columns.append(np.full_like(time, power))
     table = np.column_stack([part for column in columns for part in (time, column)])
     np.savetxt(path, table, fmt="%.9e")
     return path
@@ -44,6 +47,9 @@ def test_known_wake(tmp_path):
     # the release at 0.8 us comes after the band entry at 0.22 us
     assert figures["startup_us"] == pytest.approx(0.8, rel=0.01)
     assert figures["release_us"] == pytest.approx(0.8, rel=0.01)
+    # 1 mW from the enable edge to the start-up
+    assert figures["energy_nj"] == pytest.approx(1e-3 * 1e9 * figures["startup_us"] * 1e-6, rel=1e-4)
+    assert figures["energy_nj"] == pytest.approx(0.8, rel=0.01)
 
 
 def test_early_release_takes_band_entry(tmp_path):
@@ -53,7 +59,7 @@ def test_early_release_takes_band_entry(tmp_path):
 
 def test_timeout_gives_no_startup(tmp_path):
     figures, problems = wake_post.wake_figures(record(tmp_path / "w.txt", timeout=True), VDD)
-    assert "startup_us" not in figures
+    assert "startup_us" not in figures and "energy_nj" not in figures
     assert figures["timed_out"] == 1
     assert problems
 
@@ -75,3 +81,52 @@ def test_garbled_record_fails(tmp_path):
     path.write_text(" 0 1 0 2 0 3\n")
     with pytest.raises(measure.MeasureError):
         wake_post.wake_figures(path, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Wake energy
+# ----------------------------------------------------------------------------
+
+def test_energy_window_ends_at_the_startup():
+    # a ramp from 1 mW by 2 mW/us, with both ends between samples
+    time = np.linspace(0.0, 1e-6, 1001)
+    power = 1e-3 + 2e3 * time
+    energy = wake_post.supply_energy(time, power, 0.2005e-6, 0.7005e-6)
+    assert energy == pytest.approx(1e-3 * 0.5e-6 + 1e3 * (0.7005e-6 ** 2 - 0.2005e-6 ** 2), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        wake_post.supply_energy(time, power, 0.2e-6, 1.2e-6)
+
+
+def test_negative_supply_gives_no_energy(tmp_path):
+    figures, problems = wake_post.wake_figures(record(tmp_path / "w.txt", power=-1e-3), VDD)
+    assert "energy_nj" not in figures and "startup_us" in figures
+    assert any("not positive" in problem for problem in problems)
+
+
+def test_missing_supply_column_gives_no_energy(tmp_path):
+    path = record(tmp_path / "w.txt", supply=False)
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/wake_post.py"), "--data", str(path), "--vdd", "1.2"],
+                            capture_output=True, text=True)
+    assert "startup_us" in result.stdout and "energy_nj" not in result.stdout
+    assert "no supply column" in result.stderr
+
+
+SHORT = " 0 1 0 2 0 3 0 4 0 5 0 1e-3\n 1e-9 1 1e-9 2 1e-9 3 1e-9 4 1e-9 5 1e-9 1e-3\n 2e-9 1 2e-9 2 2e-9 3 2e-9 4 2e-9 5 2e-9 1e-3\n"
+
+
+def test_short_record_reads_its_supply(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(SHORT)
+    _, waves, supply = wake_post.read_wake(path)
+    assert len(waves) == 5 and list(supply) == [1e-3] * 3
+
+
+@pytest.mark.parametrize("garbled", ["nan", "x", ""], ids=["nan", "text", "cut"])
+def test_garbled_supply_column_fails(tmp_path, garbled):
+    path = tmp_path / "w.txt"
+    path.write_text(SHORT.replace("1e-9 1e-3", f"1e-9 {garbled}"))
+    with pytest.raises(measure.MeasureError):
+        wake_post.wake_figures(path, VDD)
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/wake_post.py"), "--data", str(path), "--vdd", "1.2"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "=" not in result.stdout

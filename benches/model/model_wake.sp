@@ -22,7 +22,12 @@ Vclock  clk0  0     pulse(0 {vdd} 7n 100p 100p 15.525n 31.25n)
 Rclock  clk0  clk   100
 
 * resonator, models and sequencer
+* The pads see only capacitors at dc, so each gets 1 Gohm to ground. Without
+* it the operating point is singular and the fallback can leave a
+* differential charge far larger than the seed.
 Xres    xp    xn    bawosc_bvd vseed={vseed} iseed={iseed} tseed={ten}
+Rdcp    xp    0     1g
+Rdcn    xn    0     1g
 Namp    xp    xn    en boost amplifier
 Ndet    xp    xn    det_en det vdd detector
 Xseq    clk   en    det boost det_en ready timeout vdd bench_seq
