@@ -22,8 +22,9 @@ comes from ``signoff sim signoff/bawosc.toml pushing --corner typ`` at
 commit 1c3d7fa, on the same circuit. The core and the bias
 are drawn, and the top-level benches simulate merged copies of their
 extracted netlists (``make extracted``). The detector and the buffer are
-simulated as schematics with junction areas and estimated wire loads. No
-figure comes from a model.
+simulated as schematics with junction areas and estimated wire loads. Only
+the model start-up of section 8 and of the model records comes from the
+Verilog-A model of the core, and the text says so wherever it is given.
 
 2 Pins
 ======
@@ -211,8 +212,6 @@ run 4), with the extracted core and bias.
 The IP is not signed off. The rows and parts below are open, and
 signoff/pending lists each with its figure.
 
-- The Verilog-A model, its agreement row and its planted fault are not
-  built yet.
 - Under 20 mismatch samples at slow CLK swings 79.97 to 85.72 % of VDD,
   one sample below the 80 % of the nominal row. At ss, 1.08 V and -20 C
   with best-case passives it swings 61.3 %.

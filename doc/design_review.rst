@@ -426,8 +426,8 @@ hand calculation and short runs, which gave the findings below.
        the whole run. The rows model and fault_model still describe the
        model and the boost fault as not built.
      - fails CI
-     - Open. Remove the three rows, and bring L2 and L3 above and the
-       README up to date.
+     - Fixed. The three rows are removed, and L2, L3 and the README give
+       the built model.
      - A model bench run at typ on the extracted core and bias (error_pct
        1.06). CI: the signoff run of signoff/bawosc.toml.
    * - M2
@@ -439,13 +439,21 @@ hand calculation and short runs, which gave the findings below.
        386 mV at typ), residual_pct as the better fit and error_pct over
        the model's start-up passes all 23 tests of tests/test_model_fit.py.
      - untested figure
-     - Open. Tests that run fit_corner on synthetic block runs with a known
-       G, loss and boost ratio (ratio within 2 %), trips on both slopes
-       (trip and latency, and a failure when the faster slope trips lower)
-       and unequal residuals in both orders, and a test of error_pct from
-       known start-ups.
+     - Fixed. The detector's threshold and latency and the error are
+       functions with tests (known trips on both slopes, a failure when
+       the faster slope trips lower, errors in both orders). fit_corner is
+       tested on synthetic block runs of the model's own form, made on the
+       windows and drive steps of the two fit decks with known G, limit,
+       shape, loss, enable and boost lags and detector: it recovers G at
+       nominal and boost, the ratio, the loss, limits and shapes within
+       2 %, reads a boost that does nothing as a ratio of 1 with the boost
+       lag at its floor, and refuses a short run, a run with no drive
+       steps and a current that is not a number. The last found that the
+       fit took a NaN as a time constant at the edge of its range; the
+       period reader now refuses it.
      - Mutation run of a copy of scripts/model_bench.py against
-       tests/test_model_fit.py (23 passed).
+       tests/test_model_fit.py (23 passed, before the fix). Tests
+       test_corner_fit_* in tests/test_model_fit.py.
    * - M3
      - The new work adds about 42 CPU-min to CI. The model bench at typ
        takes 20.5 CPU-min (its transistor wake 16.5, the fit 3.5, the
@@ -458,9 +466,8 @@ hand calculation and short runs, which gave the findings below.
        21.9 min of run 5 the estimate is 25 to 29 min against the 30 min
        aim, not yet timed on a clean clone.
      - risk
-     - Open. Time a clean-clone run into ci_time. In model mode run the fit
-       decks one at a time, because the 16.5 min transistor wake sets the
-       bench's time anyway.
+     - Timed on a clean clone (record ``ci_time``). The fit decks still
+       run side by side in model mode.
      - Record ``ci_time``. model_fit at slow and fast, timed (203 and
        212 s of CPU).
    * - M4
@@ -471,7 +478,10 @@ hand calculation and short runs, which gave the findings below.
        point converges and start-up at typ moves from 0.9486 to
        0.9478 us.
      - risk
-     - Open. 1 Gohm from each pad to ground in benches/model/model_wake.sp.
+     - Fixed. Each pad has 1 Gohm to ground in the model wake. The
+       fallback had left a differential charge about 25 times the seed at
+       1.2 V and -20 C, where the model then started up 24 % early (0.693
+       against 0.914 us). With the resistors it starts up at 0.900 us.
      - Model wake at typ with and without the two resistors.
 
 3 Review runs

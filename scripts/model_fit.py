@@ -84,6 +84,8 @@ def periods(time, voltage, current, start, stop, frequency=FREQUENCY, points=64)
     phase = np.exp(-2j * math.pi * np.arange(points) / points)
     v = np.interp(grid, time, voltage).reshape(count, points)
     i = np.interp(grid, time, current).reshape(count, points)
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise FitError(f"a waveform is not a number within {start:g} to {stop:g} s")
     v_phasor = 2 * (v * phase).mean(axis=1)
     i_phasor = 2 * (i * phase).mean(axis=1)
     if np.any(np.abs(v_phasor) == 0):

@@ -216,3 +216,110 @@ def test_error_is_taken_over_the_transistors_start_up():
     assert abs(model_bench.error_pct(1.0, 0.8) - 25) < 1e-9
     with pytest.raises(model_bench.BenchError):
         model_bench.error_pct(0.9, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Whole fit of one corner on synthetic block runs
+# ----------------------------------------------------------------------------
+
+# Known characteristic of the model's own form, near the fit at typ: gross G,
+# limit and shape at nominal and at boost, shared loss, pad capacitance, loss
+# while off, enable and boost lags, limiting lag and the detector.
+KNOWN = {"g_nominal": 1.62e-3, "limit_nominal": 0.5e-3, "shape_nominal": 2.0,
+         "g_boost": 2.322e-3, "limit_boost": 0.9e-3, "shape_boost": 3.2,
+         "loss": 1.02e-3, "c": 45e-15, "g_off": 0.24e-3, "enable_tau": 137e-9,
+         "enable_width": 0.1, "boost_tau": 1.7e-9, "limit_tau": 1e-9}
+
+# drive levels of fit_nominal.sp and fit_boost.sp (time s, peak V)
+NOMINAL_LEVEL = ([0, 80e-9, 80.1e-9, 95e-9, 95.1e-9, 110e-9, 110.1e-9, 125e-9, 125.1e-9,
+                  140e-9, 140.1e-9, 155e-9, 155.1e-9, 170e-9],
+                 [0.02, 0.02, 0.1, 0.1, 0.25, 0.25, 0.4, 0.4, 0.55, 0.55, 0.7, 0.7, 0.9, 0.9])
+BOOST_LEVEL = ([0, 220e-9, 220.1e-9, 235e-9, 235.1e-9, 250e-9, 250.1e-9, 265e-9, 265.1e-9,
+                280e-9, 280.1e-9, 295e-9, 295.1e-9, 310e-9],
+               [0.02, 0.02, 0.15, 0.15, 0.35, 0.35, 0.55, 0.55, 0.75, 0.75, 0.95, 0.95, 1.15, 1.15])
+
+
+def synthetic_run(level_pwl, known, enable_edge=None, release_edge=None, step=2e-12):
+    """(time, (voltage, current, level)) of the model's current under the drive.
+
+    With enable_edge, EN and BOOST rise there; with release_edge, the core
+    starts boosted and BOOST falls there.
+    """
+    time = np.arange(0, level_pwl[0][-1] + step / 2, step)
+    level = np.interp(time, *level_pwl)
+    voltage = level * np.sin(fit.OMEGA * time)
+    slope = level * fit.OMEGA * np.cos(fit.OMEGA * time)
+    if enable_edge is not None:
+        age = np.clip(time - enable_edge, 0, None)
+        bias = 1 - np.exp(-age / known["enable_tau"])
+        on = 0.5 * (1 + np.tanh((bias - 0.5) / known["enable_width"]))
+        blend = 1 - np.exp(-age / known["boost_tau"])
+    else:
+        on = np.ones_like(time)
+        blend = np.exp(-np.clip(time - release_edge, 0, None) / known["boost_tau"])
+    g, limit, shape = (known[f"{name}_nominal"] + (known[f"{name}_boost"] - known[f"{name}_nominal"]) * blend
+                       for name in ("g", "limit", "shape"))
+    envelope = np.empty_like(level)
+    keep = math.exp(-step / known["limit_tau"])
+    state = level[0]
+    for index, value in enumerate(level):
+        state = value + (state - value) * keep
+        envelope[index] = state
+    negative = fit.conductance(envelope, g, limit, shape, known["loss"])
+    current = -(on * negative - (1 - on) * known["g_off"]) * voltage + known["c"] * slope
+    return time, (voltage, current, level)
+
+
+def synthetic_corner(known):
+    ac = {}
+    for name in ("nominal", "boost"):
+        ac[f"{name}_g"] = -(known[f"g_{name}"] - known["loss"])
+        ac[f"{name}_b"] = fit.OMEGA * known["c"]
+    det = {"trip_slow_mv": 386.0 + 1.0 * 18.0, "trip_fast_mv": 386.0 + 10.0 * 18.0}
+    nominal = synthetic_run(NOMINAL_LEVEL, known, release_edge=model_bench.RELEASE_EDGE)
+    boost = synthetic_run(BOOST_LEVEL, known, enable_edge=model_bench.ENABLE_EDGE)
+    return ac, det, nominal, boost
+
+
+def test_corner_fit_recovers_a_known_model():
+    figures, cards, detector = model_bench.fit_corner(*synthetic_corner(KNOWN))
+    net_nominal = KNOWN["g_nominal"] - KNOWN["loss"]
+    net_boost = KNOWN["g_boost"] - KNOWN["loss"]
+    assert close(figures["g_nominal_ms"], 1e3 * net_nominal)
+    assert close(figures["g_boost_ms"], 1e3 * net_boost)
+    assert close(figures["g_boost_ratio"], net_boost / net_nominal)
+    assert close(figures["loss_ms"], 1e3 * KNOWN["loss"])
+    assert close(figures["limit_nominal_ma"], 1e3 * KNOWN["limit_nominal"])
+    assert close(figures["limit_boost_ma"], 1e3 * KNOWN["limit_boost"])
+    assert close(figures["shape_nominal"], KNOWN["shape_nominal"])
+    assert close(figures["shape_boost"], KNOWN["shape_boost"])
+    assert close(figures["g_off_ms"], 1e3 * KNOWN["g_off"], 0.05)
+    assert close(figures["enable_delay_ns"], 1e9 * KNOWN["enable_tau"] * math.log(2), 0.05)
+    assert close(figures["boost_lag_ns"], 1e9 * KNOWN["boost_tau"], 0.2)
+    assert figures["lag_ns"] < 2
+    assert close(figures["trip_mv"], 386.0) and close(figures["latency_ns"], 18.0)
+    assert close(cards["g_boost"] * fit.COUPLING_REAL, KNOWN["g_boost"])
+    assert figures["residual_pct"] < 2
+
+
+def test_corner_fit_reads_a_boost_that_does_nothing():
+    known = dict(KNOWN, g_boost=KNOWN["g_nominal"], limit_boost=KNOWN["limit_nominal"],
+                 shape_boost=KNOWN["shape_nominal"])
+    figures, _, _ = model_bench.fit_corner(*synthetic_corner(known))
+    assert abs(figures["g_boost_ratio"] - 1) < 0.02
+    assert figures["boost_lag_ns"] == pytest.approx(1e9 * model_bench.BOOST_LAG_FLOOR)
+
+
+def test_corner_fit_refuses_a_short_or_garbled_run():
+    ac, det, nominal, boost = synthetic_corner(KNOWN)
+    time, (voltage, current, level) = nominal
+    keep = time < 100e-9
+    with pytest.raises((model_bench.BenchError, fit.FitError)):
+        model_bench.fit_corner(ac, det, (time[keep], (voltage[keep], current[keep], level[keep])), boost)
+    flat = np.full_like(level, 0.02)
+    with pytest.raises((model_bench.BenchError, fit.FitError)):
+        model_bench.fit_corner(ac, det, (time, (voltage, current, flat)), boost)
+    garbled = current.copy()
+    garbled[np.searchsorted(time, 150e-9)] = np.nan
+    with pytest.raises(fit.FitError, match="not a number"):
+        model_bench.fit_corner(ac, det, (time, (voltage, garbled, level)), boost)
