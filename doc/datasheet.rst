@@ -229,8 +229,9 @@ and 1.32 V with -20, 27 and 85 C (run record datasheet of 2026-12-24,
 ``make datasheet``). The wake and supply figures come from the extracted
 core and bias with the detector and the buffer as schematics, run on
 commit e894567 with the wake bench's energy column not yet committed. The
-model column comes from the Verilog-A model's own wake (scripts/model_bench.py
-at commit e00fb2c) on the same netlists. The wake energy is the supply
+model column comes from the Verilog-A model's own wake, fitted at each
+combination on the same netlists (scripts/model_bench.py at commit
+c1ed26d). The wake energy is the supply
 energy from the enable edge to the start-up time.
 
 The table below gives the figures at each combination. The model error is
@@ -242,13 +243,13 @@ VDD (V)  Temp (C)  Start-up  Supply   Amplitude  Frequency  Energy    Model     
 =======  ========  ========  =======  =========  =========  ========  ========  =====
 1.08     -20       0.988     0.639    424.9      2.5294     0.845     0.966     2.2
 1.08     27        1.062     0.621    420.7      2.5294     0.914     1.047     1.4
-1.08     85        1.229     0.585    398.3      2.5294     1.037     1.224     0.4
-1.20     -20       0.914     0.736    480.5      2.5294     0.974     0.693     24.2
-1.20     27        0.959     0.713    469.8      2.5294     1.026     0.949     1.1
-1.20     85        1.097     0.677    436.4      2.5294     1.156     1.092     0.5
+1.08     85        1.229     0.585    398.3      2.5294     1.037     1.223     0.5
+1.20     -20       0.914     0.736    480.5      2.5294     0.974     0.900     1.5
+1.20     27        0.959     0.713    469.8      2.5294     1.026     0.948     1.1
+1.20     85        1.097     0.677    436.4      2.5294     1.156     1.091     0.5
 1.32     -20       0.848     0.811 *  516.8      2.5294     1.083     0.838     1.2
 1.32     27        0.934     0.783 *  497.0      2.5294     1.215     0.926     0.9
-1.32     85        1.076     0.746    455.6      2.5294     1.393     0.813     24.4
+1.32     85        1.076     0.746    455.6      2.5294     1.393     1.071     0.4
 =======  ========  ========  =======  =========  =========  ========  ========  =====
 
 Start-up stays below 1.23 us and the amplitude above 398 mV at every
@@ -258,9 +259,8 @@ marked * exceeds 0.75 mA, which the specification sets at 1.2 V and 27 C
 only. ``signoff sim`` judges the row at every corner it is given, so those
 two runs are recorded as failed, with their figures. The frequency is
 printed to five digits (0.1 MHz), which does not resolve the 3.6 ppm of
-pushing in section 4. The model is within 2.2 % of the transistors except
-at 1.2 V and -20 C and at 1.32 V and 85 C, where it starts 0.22 us and
-0.26 us early.
+pushing in section 4. The model starts up within 2.2 % of the
+transistors at every combination.
 
 The wake figures against supply are shown below, one curve for each
 temperature, with the model's start-up dashed.
@@ -274,3 +274,56 @@ below. An open point comes from a run recorded as failed.
 
 Both plots are made by scripts/datasheet_plots.py from the run record
 (``make datasheet-plots``).
+
+9 Behavioural model
+===================
+
+A Verilog-A model of the sustaining amplifier (model/bawosc_amp.va) and of
+the detector (model/bawosc_det.va) carries the runs that are too long for
+transistors. Across XP and XN the amplifier is a limiting negative
+conductance, G/(1 + (G A/Ilim)^n)^(1/n) at the peak amplitude A, with a
+parallel loss and capacitance. G, Ilim, n and the capacitance blend from
+nominal to boost through a lagged BOOST node, and the conductance comes up
+after EN through an RC node whose level sets a tanh switch, as the bias
+start-up does. The detector compares the lagged envelope with its threshold
+and raises DET after its latency. ``make model`` compiles both with
+OpenVAF.
+
+The model bench (``signoff sim signoff/bawosc.toml model``) fits every
+parameter at its corner from short block runs on the extracted core and
+bias with the detector and buffer as loads, then wakes the model and the
+transistors on the same BVD resonator and sequencer. The table below gives
+the fit and the two start-ups at the three corners (run record
+model_agreement, at commit 0bfe3fa, ``make record-model-agreement``).
+
+==================================  ========  ========  ========
+Figure                              typ       slow      fast
+==================================  ========  ========  ========
+G at nominal, small signal (mS)     0.600     0.635     0.489
+G at boost, small signal (mS)       1.302     1.151     1.121
+G at boost over nominal             2.17      1.81      2.29
+Loss (mS)                           1.017     0.564     0.958
+Shape n, nominal                    2.02      1.95      2.09
+Shape n, boost                      3.19      3.52      3.63
+Fit residual (%)                    2.9       6.5       2.5
+Capacitance, nominal (fF)           44.8      46.1      44.0
+Enable delay to half (ns)           95.0      117.0     76.0
+Boost lag (ns)                      1.69      2.09      1.71
+Detector threshold (mV)             386.1     371.9     405.4
+Detector latency (ns)               18.1      17.6      18.5
+Start-up, model (us)                0.948     1.108     1.168
+Start-up, extracted (us)            0.959     1.092     1.169
+Model error (%)                     1.14      1.46      0.04
+==================================  ========  ========  ========
+
+The specification's model_agreement row asks for 15 % at typ. The planted
+fault that ties the boost fingers' gate to VSS leaves the model bench in
+agreement, because its fit sees the same faulty netlist, and it is caught by
+the fit bench's g_boost_ratio row (at least 1.5), which reads about 1.0.
+
+Start-up over kT/C seeds was run on the model alone (run record
+model_seeds, ``make record-model-seeds``). Over 1000 seeds at typ, each a
+Gaussian draw of 0.3 mV rms on Cm and the current of equal energy in Lm,
+the median start-up is 0.950 us and the 99.9 % start-up 1.107 us, with no
+seed over 2 us. That record ran before the model wake had 1 Gohm from each
+pad to ground, which moved start-up at typ from 0.9486 to 0.9478 us.

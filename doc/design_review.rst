@@ -239,7 +239,8 @@ below.
        itself near 1 V.
      - CI: model_agreement at typ (model bench). Record
        ``model_agreement`` at typ, slow and fast
-       (``make record-model-agreement``).
+       (``make record-model-agreement``, 1.14, 1.46 and 0.04 % at commit
+       0bfe3fa).
    * - L3
      - With the boost fingers tied to VSS the block runs see the same
        netlist, so the model and the transistor wake agree and the planted
@@ -482,7 +483,9 @@ hand calculation and short runs, which gave the findings below.
        fallback had left a differential charge about 25 times the seed at
        1.2 V and -20 C, where the model then started up 24 % early (0.693
        against 0.914 us). With the resistors it starts up at 0.900 us.
-     - Model wake at typ with and without the two resistors.
+     - Model wake at typ with and without the two resistors. Record
+       ``datasheet``, model column at commit c1ed26d (within 2.2 % of the
+       transistors at all nine supply and temperature combinations).
 
 3 Review runs
 =============
