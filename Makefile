@@ -140,6 +140,14 @@ record-model-seeds: rtl extracted model
 seeds: rtl extracted
 	$(PYTHON) scripts/seeds.py
 
+# Buffer swing at slow under mismatch and at slow_bcs, with the supply
+# current, start and loop rows, appended to doc/runs/buffer_swing.txt. CHANGE
+# names the circuit change (make record-buffer-swing CHANGE="...").
+.PHONY: record-buffer-swing
+record-buffer-swing: rtl extracted
+	@test -n "$(CHANGE)" || { echo "record-buffer-swing: CHANGE is empty"; exit 2; }
+	$(PYTHON) scripts/buffer_swing.py "$(CHANGE)"
+
 # ----------------------------------------------------------------------------
 # Own layout rules on the drawn cells
 # ----------------------------------------------------------------------------
