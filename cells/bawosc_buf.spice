@@ -59,17 +59,17 @@ Cwenb  ENB   VSS   2f     $ estimate, wire to both sides
 Xcn1   IN1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, several times the gate, so most of the pad swing reaches it
 Xcp1   GP1   X                 cap_cmim     w=5u l=5u                                            $ 37.5 fF, as the NMOS side
 Xrb1   GP1   VBP   VSS         rhigh        w=0.5u l=4u                                          $ about 11 kohm, so the gate follows the pad's settling at enable, shorter costs swing
-Xrf1   MID   FB1   VSS         rhigh        w=0.5u l=10u                                         $ about 27 kohm, shorter loads MID and IN1 and costs gain
+Xrf1   MID   FB1   VSS         rhigh        w=0.5u l=20u                                         $ about 54 kohm, 27 kohm lost slow swing at the low rhigh corner, start moves 1 ns
 Xpa    MID   GP1   VDD   VDD   sg13_lv_pmos w=8u    l=0.15u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u  $ eight units, 40 uA, most of the gain at slow
 Xna    MID   IN1   FT1   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ gm near the PMOS at 40 uA
 Xnf1   FT1   EN    VSS   VSS   sg13_lv_nmos w=2.7u  l=0.13u ng=1 ad=0.81p as=0.81p pd=6u    ps=6u     $ footer as wide as the stage
 Xpu1   MID   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds MID and IN1 at VDD while disabled
 
 * second gain stage, 30 uA
-Xcn2   IN2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, several times the gate
-Xcp2   GP2   MID               cap_cmim     w=4u l=4u                                            $ 24 fF, as the NMOS side
-Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=4u                                          $ as the first stage
-Xrf2   MID2  FB2   VSS         rhigh        w=0.5u l=10u                                         $ as the first stage
+Xcn2   IN2   MID               cap_cmim     w=6u l=6u                                            $ 54 fF, 24 fF passed only two thirds of MID to the gates at slow
+Xcp2   GP2   MID               cap_cmim     w=6u l=6u                                            $ 54 fF, as the NMOS side
+Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=10u                                         $ about 27 kohm, MID barely moves at enable, so only the first stage needs 11 kohm
+Xrf2   MID2  FB2   VSS         rhigh        w=0.5u l=20u                                         $ as the first stage
 Xpb    MID2  GP2   VDD   VDD   sg13_lv_pmos w=6u    l=0.15u ng=2 ad=1.02p as=2.04p pd=0.68u ps=7.36u  $ six units, 30 uA, a lighter load on the first stage
 Xnb    MID2  IN2   FT2   VSS   sg13_lv_nmos w=2u    l=0.15u ng=2 ad=0.34p as=0.68p pd=0.68u ps=3.36u  $ gm near the PMOS at 30 uA
 Xnf2   FT2   EN    VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ footer as wide as the stage
@@ -80,14 +80,14 @@ Xcc3   IN3   MID2              cap_cmim     w=12u l=12u                         
 Xrf3   SW3   FB3   VSS         rhigh        w=0.5u l=40u                                         $ about 110 kohm, with 216 fF a corner near 7 MHz
 Xsn3   OUT   EN    SW3   VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ feedback switch, small against 110 kohm
 Xsp3   OUT   ENB   SW3   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ at slow an NMOS alone is nearly off near VDD/2
-Xpc    OUT   IN3   VDD   VDD   sg13_lv_pmos w=4.4u  l=0.15u ng=2 ad=0.75p as=1.50p pd=0.68u ps=5.76u  $ P/N of 2.1, both levels equally far from the rails at slow
-Xnc    OUT   IN3   VSS   VSS   sg13_lv_nmos w=2.1u  l=0.15u ng=2 ad=0.36p as=0.71p pd=0.68u ps=3.46u  $ sized with the PMOS for 20 fF at slow, wider costs typical current
+Xpc    OUT   IN3   VDD   VDD   sg13_lv_pmos w=5u    l=0.15u ng=2 ad=0.85p as=1.70p pd=0.68u ps=6.36u  $ a gain of 1.1 at slow with 4.4 um, wider costs typical current
+Xnc    OUT   IN3   VSS   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ P/N of 1.85, the low level sat further from its rail at 2.1
 Xpu3   IN3   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds IN3 at VDD and CLK low while disabled
 
 * estimated wire loads
 * The kit's cap_cmim model leaves out the bottom plate to substrate.
 Cbp1   X     VSS   3f     $ estimate, two MIM bottom plates
-Cbp2   MID   VSS   3f     $ estimate, two MIM bottom plates
+Cbp2   MID   VSS   5f     $ estimate, two MIM bottom plates
 Cbp3   MID2  VSS   5f     $ estimate, MIM bottom plate
 Cwin1  IN1   VSS   0.5f   $ estimate, input wire
 Cwgp1  GP1   VSS   0.5f   $ estimate, input wire
