@@ -23,7 +23,7 @@ CORES = 3
 SAMPLES = 20
 CROSSING = "slow_bcs"
 
-SAMPLE_LINE = re.compile(r"^duty (\w+)((?: [\w=.,-]+)*): (\w+=.*)$")
+RANGE_ITEM = re.compile(r"(\w+)=([-+0-9.e]+)\.\.([-+0-9.e]+)")
 
 # limits of the rows that the record reads, as signoff/bawosc.toml and the
 # limits file give them
@@ -43,34 +43,32 @@ def sim(name, bench, corner, *options):
                "--out", f"{OUT}/{name}"]
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / OUT / f"{name}.log").write_text(result.stdout + result.stderr)
     return {"name": name, "bench": bench, "commands": [command],
             "output": result.stdout + result.stderr, "returncode": result.returncode,
             "minutes": (time.time() - started) / 60}
 
 
 def mismatch():
+    """Ranges over the samples, from the one figure line that signoff sim prints for them."""
     run = sim("mismatch", "duty", "slow", "--samples", str(SAMPLES), "-j", str(CORES))
-    samples, failures = {}, []
+    ranges, lines = {}, []
     for line in run["output"].splitlines():
-        match = SAMPLE_LINE.match(line.strip())
-        if not match or "sample" not in match.group(2):
+        if not line.strip().startswith("duty slow") or ".." not in line:
             continue
-        values = {}
-        for item in match.group(3).split(", "):
-            name, _, value = item.partition("=")
-            try:
-                values[name.strip()] = crossings.read_value(value)
-            except ValueError:
-                failures.append(f"unreadable figure '{item}'")
-        samples[match.group(2).strip()] = values
-    _, rows, more = crossings.read_output(run["output"], "duty", run["returncode"])
-    run.update(samples=samples, rows=rows, failures=failures + more)
-    if len(samples) != SAMPLES:
-        run["failures"].append(f"{len(samples)} samples printed figures, not {SAMPLES}")
-    for label, values in samples.items():
-        for name in ("swing_pct", "duty_pct"):
-            if name not in values:
-                run["failures"].append(f"{label} printed no {name}")
+        lines.append(line.strip())
+        for name, low, high in RANGE_ITEM.findall(line):
+            ranges[name] = (float(low), float(high))
+    # the nominal sample's figures and the rows, without the range line
+    nominal = "\n".join(line for line in run["output"].splitlines() if line.strip() not in lines)
+    _, rows, failures = crossings.read_output(nominal, "duty", run["returncode"])
+    run.update(ranges=ranges, range_lines=lines, rows=rows, failures=failures)
+    for name in ("swing_pct", "duty_pct"):
+        if name not in ranges:
+            run["failures"].append(f"no range of {name} over the samples")
+    counted = re.search(r"(\d+) values from", run["output"])
+    if not counted or int(counted.group(1)) != SAMPLES:
+        run["failures"].append(f"the mismatch rows did not judge {SAMPLES} samples")
     return run
 
 
@@ -110,22 +108,17 @@ def figure(run, name):
 def judge(runs):
     """Result lines and misses; a figure that is missing is a miss."""
     lines, misses = [], []
-    samples = runs["mismatch"]["samples"]
-
-    swings = [values["swing_pct"] for values in samples.values() if "swing_pct" in values]
-    duties = [values["duty_pct"] for values in samples.values() if "duty_pct" in values]
-    if swings:
-        lowest = min(samples, key=lambda label: samples[label].get("swing_pct", float("inf")))
-        below = sum(swing < SWING_MIN for swing in swings)
-        lines.append(f"{'swing, ' + str(len(swings)) + ' samples at slow':30s} {min(swings):.2f} to {max(swings):.2f} % "
-                     f"(lowest in {lowest}, {below} below {SWING_MIN} %) [mismatch]")
-        if below:
-            misses.append(f"{below} slow samples swing below {SWING_MIN} %")
-    if duties:
-        outside = sum(not DUTY_RANGE[0] <= duty <= DUTY_RANGE[1] for duty in duties)
-        lines.append(f"{'duty, ' + str(len(duties)) + ' samples at slow':30s} {min(duties):.2f} to {max(duties):.2f} % [mismatch]")
-        if outside:
-            misses.append(f"{outside} slow samples have duty outside {DUTY_RANGE[0]} to {DUTY_RANGE[1]} %")
+    ranges = runs["mismatch"]["ranges"]
+    if "swing_pct" in ranges:
+        low, high = ranges["swing_pct"]
+        lines.append(f"{'swing, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
+        if low < SWING_MIN:
+            misses.append(f"slow samples swing down to {low:.2f} %")
+    if "duty_pct" in ranges:
+        low, high = ranges["duty_pct"]
+        lines.append(f"{'duty, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
+        if low < DUTY_RANGE[0] or high > DUTY_RANGE[1]:
+            misses.append(f"slow samples have duty from {low:.2f} to {high:.2f} %")
 
     checks = [
         ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%", lambda value: value >= SWING_MIN),
@@ -172,10 +165,7 @@ def append_record(change, runs, wall_minutes):
         text += ["  " + " ".join(command) for command in run["commands"]]
     text += ["", "figures (run in brackets, its command above):", *["  " + line for line in lines], ""]
     text.append("verdict   " + ("met" if not misses else "MISSED: " + "; ".join(misses)))
-    text += ["", "slow samples as printed:"]
-    for label, values in runs["mismatch"]["samples"].items():
-        text.append(f"  {label}: swing_pct={values.get('swing_pct')}, duty_pct={values.get('duty_pct')}, "
-                    f"amplitude_change_pct={values.get('amplitude_change_pct')}")
+    text += ["", "slow samples as printed:", *["  " + line for line in runs["mismatch"]["range_lines"]]]
     text += ["", "rows as printed:"]
     for run in runs.values():
         text += ["  " + line.strip() for line in run["output"].splitlines()
