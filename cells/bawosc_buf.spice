@@ -61,8 +61,8 @@ Xcp1   GP1   X                 cap_cmim     w=5u l=5u                           
 Xrb1   GP1   VBP   VSS         rhigh        w=0.5u l=4u                                          $ about 11 kohm, so the gate follows the pad's settling at enable, shorter costs swing
 Xrf1   MID   FB1   VSS         rhigh        w=0.5u l=20u                                         $ about 54 kohm, 27 kohm lost slow swing at the low rhigh corner, start moves 1 ns
 Xpa    MID   GP1   VDD   VDD   sg13_lv_pmos w=8u    l=0.15u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u  $ eight units, 40 uA, most of the gain at slow
-Xna    MID   IN1   FT1   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ gm near the PMOS at 40 uA
-Xnf1   FT1   EN    VSS   VSS   sg13_lv_nmos w=2.7u  l=0.13u ng=1 ad=0.81p as=0.81p pd=6u    ps=6u     $ footer as wide as the stage
+Xna    MID   IN1   FT1   VSS   sg13_lv_nmos w=4u    l=0.15u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u  $ 10 uA/um, at 15 uA/um the NMOS gained least at slow
+Xnf1   FT1   EN    VSS   VSS   sg13_lv_nmos w=4u    l=0.13u ng=1 ad=1.2p  as=1.2p  pd=8.6u  ps=8.6u   $ footer as wide as the stage
 Xpu1   MID   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds MID and IN1 at VDD while disabled
 
 * second gain stage, 30 uA
@@ -71,8 +71,8 @@ Xcp2   GP2   MID               cap_cmim     w=6u l=6u                           
 Xrb2   GP2   VBP   VSS         rhigh        w=0.5u l=10u                                         $ about 27 kohm, MID barely moves at enable, so only the first stage needs 11 kohm
 Xrf2   MID2  FB2   VSS         rhigh        w=0.5u l=20u                                         $ as the first stage
 Xpb    MID2  GP2   VDD   VDD   sg13_lv_pmos w=6u    l=0.15u ng=2 ad=1.02p as=2.04p pd=0.68u ps=7.36u  $ six units, 30 uA, a lighter load on the first stage
-Xnb    MID2  IN2   FT2   VSS   sg13_lv_nmos w=2u    l=0.15u ng=2 ad=0.34p as=0.68p pd=0.68u ps=3.36u  $ gm near the PMOS at 30 uA
-Xnf2   FT2   EN    VSS   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.6p  as=0.6p  pd=4.6u  ps=4.6u   $ footer as wide as the stage
+Xnb    MID2  IN2   FT2   VSS   sg13_lv_nmos w=3u    l=0.15u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u  $ 10 uA/um as the first stage, also drops MID2 nearer the output threshold
+Xnf2   FT2   EN    VSS   VSS   sg13_lv_nmos w=3u    l=0.13u ng=1 ad=0.9p  as=0.9p  pd=6.6u  ps=6.6u   $ footer as wide as the stage
 Xpu2   MID2  EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds MID2 and IN2 at VDD while disabled
 
 * output inverter into 20 fF
@@ -80,8 +80,8 @@ Xcc3   IN3   MID2              cap_cmim     w=12u l=12u                         
 Xrf3   SW3   FB3   VSS         rhigh        w=0.5u l=40u                                         $ about 110 kohm, with 216 fF a corner near 7 MHz
 Xsn3   OUT   EN    SW3   VSS   sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ feedback switch, small against 110 kohm
 Xsp3   OUT   ENB   SW3   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ at slow an NMOS alone is nearly off near VDD/2
-Xpc    OUT   IN3   VDD   VDD   sg13_lv_pmos w=5u    l=0.15u ng=2 ad=0.85p as=1.70p pd=0.68u ps=6.36u  $ a gain of 1.1 at slow with 4.4 um, wider costs typical current
-Xnc    OUT   IN3   VSS   VSS   sg13_lv_nmos w=2.7u  l=0.15u ng=2 ad=0.46p as=0.92p pd=0.68u ps=4.06u  $ P/N of 1.85, the low level sat further from its rail at 2.1
+Xpc    OUT   IN3   VDD   VDD   sg13_lv_pmos w=4.4u  l=0.15u ng=2 ad=0.75p as=1.50p pd=0.68u ps=5.76u  $ P/N of 2.1, both levels equally far from the rails at slow
+Xnc    OUT   IN3   VSS   VSS   sg13_lv_nmos w=2.1u  l=0.15u ng=2 ad=0.36p as=0.71p pd=0.68u ps=3.46u  $ sized with the PMOS for 20 fF at slow, 5 um and 2.4 um cost 8.6 uA at typ
 Xpu3   IN3   EN    VDD   VDD   sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u  ps=1.6u   $ holds IN3 at VDD and CLK low while disabled
 
 * estimated wire loads

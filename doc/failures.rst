@@ -217,6 +217,17 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        extracted core and bias, 4 uA more at typ). The inputs still sit 7 to
        9 mV from their final level from 90 to 105 ns at slow, so a faster
        VBN in the bias block is the remaining cure.
+   * - buffer_swing read 79.81 % at slow_bcs (ss, 1.08 V, -20 C,
+       best-case resistors and capacitors) after the first swing repair,
+       against 80 %
+     - At slow the first stage, the second stage and the output inverter
+       gain only about 1.5, 1.2 and 1.05 at 2.53 GHz, and the low rhigh
+       sheet and MIM corner take a fifth of the swing. Longer feedback
+       resistors (about 54 kohm), 54 fF second-stage coupling with 27 kohm
+       bias resistors and a 5 um and 2.7 um output inverter raised the slow
+       mismatch samples to 89.75 to 94.20 %, but left the supply current at
+       typ at 0.749 mA, with no room for a wider output inverter.
+     - Rejected. Wider stage NMOS devices instead (next row).
 
 
 4 Top level and benches
