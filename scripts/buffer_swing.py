@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# buffer_swing.py: clock buffer swing at slow, one record a change
+# ----------------------------------------------------------------------------
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
+from record import CIRCUIT, ROOT  # noqa: E402
+
+RECORD = ROOT / "doc" / "runs" / "buffer_swing.txt"
+CONFIG = "signoff/bawosc.toml"
+OUT = "build/signoff/buffer_swing"
+CORES = 3
+SAMPLES = 20
+CROSSING = "slow_bcs"
+
+RANGE_ITEM = re.compile(r"(\w+)=([-+0-9.e]+)\.\.([-+0-9.e]+)")
+
+# limits of the rows that the record reads, as signoff/bawosc.toml and the
+# limits file give them
+SWING_MIN = 80
+DUTY_RANGE = (45, 55)
+SUPPLY_MAX = 0.75
+START_MAX = 100
+MARGIN_MIN = 45
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def sim(name, bench, corner, *options):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options,
+               "--out", f"{OUT}/{name}"]
+    started = time.time()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / OUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    return {"name": name, "bench": bench, "commands": [command],
+            "output": result.stdout + result.stderr, "returncode": result.returncode,
+            "minutes": (time.time() - started) / 60}
+
+
+def mismatch():
+    """Ranges over the samples, from the one figure line that signoff sim prints for them."""
+    run = sim("mismatch", "duty", "slow", "--samples", str(SAMPLES), "-j", str(CORES))
+    ranges, lines = {}, []
+    for line in run["output"].splitlines():
+        if not line.strip().startswith("duty slow") or ".." not in line:
+            continue
+        lines.append(line.strip())
+        for name, low, high in RANGE_ITEM.findall(line):
+            ranges[name] = (float(low), float(high))
+    # the nominal sample's figures and the rows, without the range line
+    nominal = "\n".join(line for line in run["output"].splitlines() if line.strip() not in lines)
+    _, rows, failures = crossings.read_output(nominal, "duty", run["returncode"])
+    run.update(ranges=ranges, range_lines=lines, rows=rows, failures=failures)
+    for name in ("swing_pct", "duty_pct"):
+        if name not in ranges:
+            run["failures"].append(f"no range of {name} over the samples")
+    counted = re.search(r"(\d+) values from", run["output"])
+    if not counted or int(counted.group(1)) != SAMPLES:
+        run["failures"].append(f"the mismatch rows did not judge {SAMPLES} samples")
+    return run
+
+
+def crossing():
+    for index, entry in enumerate(crossings.CROSSINGS):
+        if entry[0] == CROSSING:
+            position = index * len(crossings.BENCHES) + crossings.BENCHES.index(("buffer", "duty"))
+            run = crossings.run_one((position, entry, "buffer", "duty"))
+            run.update(name=CROSSING, bench="duty")
+            return run
+    raise SystemExit(f"no crossing {CROSSING} in scripts/crossings.py")
+
+
+def single(name, bench, corner):
+    run = sim(name, bench, corner, "-j", "1")
+    run["figures"], run["rows"], run["failures"] = crossings.read_output(
+        run["output"], bench, run["returncode"])
+    return run
+
+
+def buffer_benches():
+    return [single("buffer_start", "buffer_start", "slow"),
+            single("buffer_loop", "buffer_loop", "slow")]
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+
+def figure(run, name):
+    value = run.get("figures", {}).get(name)
+    if isinstance(value, tuple):
+        return None
+    return value
+
+
+def judge(runs):
+    """Result lines and misses; a figure that is missing is a miss."""
+    lines, misses = [], []
+    ranges = runs["mismatch"]["ranges"]
+    if "swing_pct" in ranges:
+        low, high = ranges["swing_pct"]
+        lines.append(f"{'swing, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
+        if low < SWING_MIN:
+            misses.append(f"slow samples swing down to {low:.2f} %")
+    if "duty_pct" in ranges:
+        low, high = ranges["duty_pct"]
+        lines.append(f"{'duty, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
+        if low < DUTY_RANGE[0] or high > DUTY_RANGE[1]:
+            misses.append(f"slow samples have duty from {low:.2f} to {high:.2f} %")
+
+    checks = [
+        ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%", lambda value: value >= SWING_MIN),
+        ("duty at slow_bcs", runs[CROSSING], "duty_pct", "%",
+         lambda value: DUTY_RANGE[0] <= value <= DUTY_RANGE[1]),
+        ("supply current at typ", runs["supply"], "current_ma", "mA", lambda value: value <= SUPPLY_MAX),
+        ("buffer_start at slow", runs["buffer_start"], "settle_ns", "ns", lambda value: value <= START_MAX),
+        ("loop phase margin at slow", runs["buffer_loop"], "phase_margin_deg", "deg",
+         lambda value: value >= MARGIN_MIN),
+    ]
+    for title, run, name, unit, holds in checks:
+        value = figure(run, name)
+        if value is None:
+            lines.append(f"{title:30s} not printed")
+            misses.append(f"{title} not printed")
+            continue
+        lines.append(f"{title:30s} {value:.4g} {unit} [{run['name']}]")
+        if not holds(value):
+            misses.append(f"{title} {value:.4g} {unit}")
+
+    for run in runs.values():
+        misses += [f"{run['name']}: {failure}" for failure in run["failures"]]
+    return lines, misses
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def append_record(change, runs, wall_minutes):
+    commit = crossings.git("rev-parse", "--short", "HEAD")
+    dirty = crossings.git("status", "--porcelain", "cells", "benches", "signoff", "scripts")
+    lines, misses = judge(runs)
+    text = [
+        "=" * 78,
+        f"date      {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+        f"circuit   {CIRCUIT} at commit {commit}{', uncommitted changes' if dirty else ''}",
+        f"change    {change}",
+        f"run time  {wall_minutes:.1f} min wall, at most {CORES} ngspice runs at a time",
+        "",
+        "commands:",
+    ]
+    for run in runs.values():
+        text += ["  " + " ".join(command) for command in run["commands"]]
+    text += ["", "figures (run in brackets, its command above):", *["  " + line for line in lines], ""]
+    text.append("verdict   " + ("met" if not misses else "MISSED: " + "; ".join(misses)))
+    text += ["", "slow samples as printed:", *["  " + line for line in runs["mismatch"]["range_lines"]]]
+    text += ["", "rows as printed:"]
+    for run in runs.values():
+        text += ["  " + line.strip() for line in run["output"].splitlines()
+                 if line.strip().startswith(("row ", "settled ", "supply ", "buffer_", "SIGNOFF"))
+                 or line.strip().startswith(f"duty {CROSSING}")]
+    with RECORD.open("a") as record:
+        record.write("\n".join(text) + "\n\n")
+    return "\n".join(text), bool(misses)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("change", help="the circuit change in one or two sentences")
+    args = parser.parse_args(argv)
+
+    started = time.time()
+    runs = {"mismatch": mismatch()}
+
+    # slow_bcs chain, supply and buffer benches, one ngspice each
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        chain = pool.submit(crossing)
+        supply = pool.submit(single, "supply", "supply", "typ")
+        buffer = pool.submit(buffer_benches)
+        runs[CROSSING] = chain.result()
+        runs["supply"] = supply.result()
+        runs["buffer_start"], runs["buffer_loop"] = buffer.result()
+
+    text, missed = append_record(args.change, runs, (time.time() - started) / 60)
+    print(text)
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
