@@ -148,14 +148,14 @@ record-buffer-swing: rtl extracted
 	@test -n "$(CHANGE)" || { echo "record-buffer-swing: CHANGE is empty"; exit 2; }
 	$(PYTHON) scripts/buffer_swing.py "$(CHANGE)"
 
-# ----------------------------------------------------------------------------
-# Own layout rules on the drawn cells
-# ----------------------------------------------------------------------------
-
 # shortest bench of each block at the crossings of the ranges
 .PHONY: crossings
 crossings:
 	$(PYTHON) scripts/crossings.py -j 8
+
+# ----------------------------------------------------------------------------
+# Own layout rules on the drawn cells
+# ----------------------------------------------------------------------------
 
 .PHONY: layout-rules
 layout-rules: layout

@@ -220,10 +220,14 @@ below.
        and CLK still swings 59.5 % of VDD.
      - fails buffer_swing and duty_cycle_mismatch
      - Fourth cut: two split-gate gain stages whose PMOS gates are biased
-       from a replica of 5 uA taken from VT, and a self-biased output
-       inverter. No loop.
+       from a replica taken from VT (10 uA, first 5 uA), and a
+       self-biased output inverter. No loop. The fifth cut runs the stage
+       NMOS devices near 10 uA/um, doubles the feedback resistors and
+       couples the second stage through 54 fF.
      - CI: duty_cycle_mismatch (20 samples at typ, slow and fast) and
-       buffer_swing at every corner.
+       buffer_swing at every corner. Record ``buffer_swing`` (fifth cut,
+       swing 91.53 to 96.20 % over 20 slow samples and 81.09 % at slow
+       with best-case passives) and record ``crossings``.
    * - L2
      - The model starts up about a quarter early. The transistors have no
        gain for 60 to 80 ns after EN and overshoot to about 1 V before the

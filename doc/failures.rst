@@ -227,8 +227,8 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        bias resistors and a 5 um and 2.7 um output inverter raised the slow
        mismatch samples to 89.75 to 94.20 %, but left the supply current at
        typ at 0.749 mA, with no room for a wider output inverter.
-     - Rejected. The stage NMOS devices ran at 15 uA/um, so they were
-       widened to 4 um and 3 um (about 10 uA/um) and the output inverter
+     - Kept, except the output inverter. The stage NMOS devices ran at
+       15 uA/um, so they were widened to 4 um and 3 um (about 10 uA/um) and the output inverter
        returned to 4.4 um and 2.1 um. This gave 81.09 % at slow_bcs, 91.53
        to 96.20 % over 20 slow samples, duty 48.73 to 49.45 %, 0.743 mA at
        typ and 92.4 ns for buffer_start.
