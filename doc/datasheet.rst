@@ -212,9 +212,10 @@ run 4), with the extracted core and bias.
 The IP is not signed off. The rows and parts below are open, and
 signoff/pending lists each with its figure.
 
-- Under 20 mismatch samples at slow CLK swings 79.97 to 85.72 % of VDD,
-  one sample below the 80 % of the nominal row. At ss, 1.08 V and -20 C
-  with best-case passives it swings 61.3 %.
+- Two review records miss their aim. A symmetric wake with no seed starts
+  up from the simulator's own rounding instead of ending in TIMEOUT, and a
+  typical wake at a 2 ps step moves start-up by 4.0 % and frequency by
+  237 ppm against the 4 ps step of the benches.
 - The drawn core adds more than 5 % to the NMOS gate capacitance when it is
   read against the device alone.
 - The plan's text still gives the third buffer cut's current and draws
@@ -294,26 +295,26 @@ parameter at its corner from short block runs on the extracted core and
 bias with the detector and buffer as loads, then wakes the model and the
 transistors on the same BVD resonator and sequencer. The table below gives
 the fit and the two start-ups at the three corners (run record
-model_agreement, at commit 0bfe3fa, ``make record-model-agreement``).
+model_agreement, at commit 647d74d, ``make record-model-agreement``).
 
 ==================================  ========  ========  ========
 Figure                              typ       slow      fast
 ==================================  ========  ========  ========
-G at nominal, small signal (mS)     0.600     0.635     0.489
-G at boost, small signal (mS)       1.302     1.151     1.121
-G at boost over nominal             2.17      1.81      2.29
-Loss (mS)                           1.017     0.564     0.958
-Shape n, nominal                    2.02      1.95      2.09
-Shape n, boost                      3.19      3.52      3.63
-Fit residual (%)                    2.9       6.5       2.5
-Capacitance, nominal (fF)           44.8      46.1      44.0
-Enable delay to half (ns)           95.0      117.0     76.0
-Boost lag (ns)                      1.69      2.09      1.71
+G at nominal, small signal (mS)     0.611     0.642     0.505
+G at boost, small signal (mS)       1.313     1.158     1.137
+G at boost over nominal             2.15      1.80      2.25
+Loss (mS)                           1.019     0.570     0.985
+Shape n, nominal                    2.03      1.97      2.08
+Shape n, boost                      3.19      3.52      3.58
+Fit residual (%)                    2.8       6.4       2.4
+Capacitance, nominal (fF)           45.8      47.1      45.0
+Enable delay to half (ns)           94.7      116.9     75.7
+Boost lag (ns)                      1.69      2.06      1.70
 Detector threshold (mV)             386.1     371.9     405.4
 Detector latency (ns)               18.1      17.6      18.5
-Start-up, model (us)                0.948     1.108     1.168
-Start-up, extracted (us)            0.959     1.092     1.169
-Model error (%)                     1.14      1.46      0.04
+Start-up, model (us)                0.940     1.103     1.141
+Start-up, extracted (us)            0.950     1.087     1.141
+Model error (%)                     1.01      1.41      0.02
 ==================================  ========  ========  ========
 
 The specification's model_agreement row asks for 15 % at typ. The planted
@@ -324,6 +325,7 @@ the fit bench's g_boost_ratio row (at least 1.5), which reads about 1.0.
 Start-up over kT/C seeds was run on the model alone (run record
 model_seeds, ``make record-model-seeds``). Over 1000 seeds at typ, each a
 Gaussian draw of 0.3 mV rms on Cm and the current of equal energy in Lm,
-the median start-up is 0.950 us and the 99.9 % start-up 1.107 us, with no
-seed over 2 us. That record ran before the model wake had 1 Gohm from each
-pad to ground, which moved start-up at typ from 0.9486 to 0.9478 us.
+the median start-up is 0.949 us and the 99.9 % start-up 1.107 us, with no
+seed over 2 us (commit 2916e80). Its fit loaded the core with the buffer's
+fourth cut, whose input capacitance is about 1 fF below the present
+buffer's.

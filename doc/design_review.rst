@@ -243,8 +243,8 @@ below.
        itself near 1 V.
      - CI: model_agreement at typ (model bench). Record
        ``model_agreement`` at typ, slow and fast
-       (``make record-model-agreement``, 1.14, 1.46 and 0.04 % at commit
-       0bfe3fa).
+       (``make record-model-agreement``, 1.01, 1.41 and 0.02 % at commit
+       647d74d).
    * - L3
      - With the boost fingers tied to VSS the block runs see the same
        netlist, so the model and the transistor wake agree and the planted
