@@ -228,12 +228,11 @@ The wake and the supply current were run at the typical process, with
 typical resistors, capacitors and HBTs, at every combination of 1.08, 1.2
 and 1.32 V with -20, 27 and 85 C (run record datasheet of 2026-12-24,
 ``make datasheet``). The wake and supply figures come from the extracted
-core and bias with the detector and the buffer as schematics, run on
-commit e894567 with the wake bench's energy column not yet committed. The
-model column comes from the Verilog-A model's own wake, fitted at each
-combination on the same netlists (scripts/model_bench.py at commit
-c1ed26d). The wake energy is the supply
-energy from the enable edge to the start-up time.
+core and bias with the detector and the buffer as schematics, and the
+model column from the Verilog-A model's own wake, fitted at each
+combination on the same netlists. Every run of the record was made at
+commit da63f3c. The wake energy is the supply energy from the enable edge
+to the start-up time.
 
 The table below gives the figures at each combination. The model error is
 the model's start-up against the transistors', in percent.
@@ -242,26 +241,26 @@ the model's start-up against the transistors', in percent.
 VDD (V)  Temp (C)  Start-up  Supply   Amplitude  Frequency  Energy    Model     Model
                    (us)      (mA)     (mV)       (GHz)      (nJ)      (us)      (%)
 =======  ========  ========  =======  =========  =========  ========  ========  =====
-1.08     -20       0.988     0.639    424.9      2.5294     0.845     0.966     2.2
-1.08     27        1.062     0.621    420.7      2.5294     0.914     1.047     1.4
-1.08     85        1.229     0.585    398.3      2.5294     1.037     1.223     0.5
-1.20     -20       0.914     0.736    480.5      2.5294     0.974     0.900     1.5
-1.20     27        0.959     0.713    469.8      2.5294     1.026     0.948     1.1
-1.20     85        1.097     0.677    436.4      2.5294     1.156     1.091     0.5
-1.32     -20       0.848     0.811 *  516.8      2.5294     1.083     0.838     1.2
-1.32     27        0.934     0.783 *  497.0      2.5294     1.215     0.926     0.9
-1.32     85        1.076     0.746    455.6      2.5294     1.393     1.071     0.4
+1.08     -20       0.981     0.673    433.6      2.5293     0.858     0.960     2.1
+1.08     27        1.016     0.657    431.1      2.5293     0.884     1.038     2.1
+1.08     85        1.178     0.623    412.4      2.5293     1.008     1.172     0.5
+1.20     -20       0.870     0.764 *  490.3      2.5293     0.932     0.895     2.8
+1.20     27        0.950     0.743    481.7      2.5293     1.036     0.940     1.0
+1.20     85        1.083     0.706    452.1      2.5293     1.164     1.077     0.6
+1.32     -20       0.841     0.837 *  527.5      2.5293     1.093     0.832     1.0
+1.32     27        0.925     0.812 *  510.3      2.5293     1.224     0.918     0.8
+1.32     85        1.062     0.772 *  472.6      2.5293     1.401     1.057     0.4
 =======  ========  ========  =======  =========  =========  ========  ========  =====
 
-Start-up stays below 1.23 us and the amplitude above 398 mV at every
+Start-up stays below 1.18 us and the amplitude above 412 mV at every
 combination. At 85 C the wake is slower and the amplitude lower, and the
-wake energy rises with supply and temperature from 0.85 to 1.39 nJ. The supply current
-marked * exceeds 0.75 mA, which the specification sets at 1.2 V and 27 C
-only. ``signoff sim`` judges the row at every corner it is given, so those
-two runs are recorded as failed, with their figures. The frequency is
-printed to five digits (0.1 MHz), which does not resolve the 3.6 ppm of
-pushing in section 4. The model starts up within 2.2 % of the
-transistors at every combination.
+wake energy rises with supply and temperature from 0.86 to 1.40 nJ. The
+supply current marked * exceeds 0.75 mA, which the specification sets at
+1.2 V and 27 C only. ``signoff sim`` judges the row at every corner it is
+given, so those four runs are recorded as failed, with their figures. The
+frequency is printed to five digits (0.1 MHz), which does not resolve the
+pushing of section 4. The model starts up within 2.8 % of the transistors
+at every combination.
 
 The wake figures against supply are shown below, one curve for each
 temperature, with the model's start-up dashed.
