@@ -16,10 +16,8 @@ and raises READY. Two buffers turn the pad voltages into the clocks CLK and
 CLKB.
 
 Every figure in this datasheet comes from one ``.ci/run`` on a clean clone
-at commit edaa141, which ran ``signoff run signoff/bawosc.toml -j 8`` (run
-record ci_time), unless the text names another run. The pushing figure
-comes from ``signoff sim signoff/bawosc.toml pushing --corner typ`` at
-commit 1c3d7fa, on the same circuit. The core and the bias
+at commit 93a02de (run record ci_time, run 6), unless the text names
+another run. The core and the bias
 are drawn, and the top-level benches simulate merged copies of their
 extracted netlists (``make extracted``). The detector and the buffer are
 simulated as schematics with junction areas and estimated wire loads. Only
@@ -86,23 +84,23 @@ slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
 from schematic block benches. The figures of this section were printed by
-one ``.ci/run`` on a clean clone at commit c379cea (run record ci_time,
-run 4), except where another run record is named.
+one ``.ci/run`` on a clean clone at commit 93a02de (run record ci_time,
+run 6), except where another run record is named.
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
 ================================  ====  ===========  ===========  ===========  ==========
-Start-up (us)                     E     0.959        1.092        1.169        2.0 max
-Boost release (us)                E     0.737        0.893        0.862
-Amplitude, differential (mV)      E     469.8        391.8        395.3        300 min
-Frequency after a wake (GHz)      E     2.52940      2.52931      2.52947      see note
-Supply current, nominal (mA)      E     0.713                                  0.75 max
-Disabled current (nA)             E                               86.3         100 max
-Duty cycle at VDD/2 (%)           E     49.88        49.30        50.34        45 to 55
-Duty cycle, 20 samples (%)        E     49.32-50.10  48.57-49.47  50.03-50.74  45 to 55
-CLK swing, share of VDD (%)       E     101.4        83.0         96.6         80 min
-Buffer loop phase margin (deg)    E     81.1         77.7         83.4         45 min
-Buffer start-up (ns)              E     74.5         84.9         62.3         100 max
+Start-up (us)                     E     0.950        1.088        1.141        2.0 max
+Boost release (us)                E     0.768        0.893        0.862
+Amplitude, differential (mV)      E     481.7        398.2        420.4        300 min
+Frequency after a wake (GHz)      E     2.52934      2.52926      2.52940      see note
+Supply current, nominal (mA)      E     0.743                                  0.75 max
+Disabled current (nA)             E                               99.0         100 max
+Duty cycle at VDD/2 (%)           E     50.30        49.31        50.96        45 to 55
+Duty cycle, 20 samples (%)        E     50.10-50.58  48.73-49.45  50.69-51.33  45 to 55
+CLK swing, share of VDD (%)       E     102.6        94.1         99.6         80 min
+Buffer loop phase margin (deg)    E     86.0         80.9         84.8         45 min
+Buffer start-up (ns)              E     66.4         92.4         46.6         100 max
 Detector threshold (mV)           S     401.8        387.0        421.0        340 to 460
 Detector current (uA)             S     24.4         22.8         26.0         40 max
 G/Gcrit, nominal bias             E     1.972        2.034        1.703        1.5 min
@@ -115,9 +113,9 @@ trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
 and bias (run record lm_select, on the layout before the pairs were drawn
 symmetric). Across 1.08 V to 1.32 V at typ the
-frequency moves by 3.6 ppm (limit 200 ppm). Typical wakes on the
+frequency moves by 4.0 ppm (limit 200 ppm). Typical wakes on the
 extracted core from seeds of +0.3 mV and -0.3 mV both start up at
-0.959 us (run record r8_seeds at commit 6d3c4c0), so the sign of the seed
+0.959 us (run record r8_seeds at commit 6d3c4c0, before the buffer's fifth cut), so the sign of the seed
 does not matter. Under 20 mismatch samples
 at typ the detector threshold stays within 366.9 to 429.3 mV and DET never
 rises early. The phase noise is a Leeson estimate from .noise, because
@@ -132,7 +130,7 @@ than the same fingers as separate devices. The drawn core's own
 configuration judges the flat netlist and reads 1.897, 1.957 and 1.641
 (core_margin, bench bias).
 
-Of the 0.713 mA at typ the core tail takes about 230 uA (tail_nominal of
+Of the 0.743 mA at typ the core tail takes about 230 uA (tail_nominal of
 signoff/bawosc_bias.toml, 229.9 uA on the extracted bias), and the buffer
 and the bias take the rest, most of it in the buffer. The buffer's two gain stages are biased from
 a 10 uA replica of the bias unit, so their current follows the reference
@@ -166,7 +164,7 @@ and XN run on Metal4 to the cell edge. On the extracted core a wiring
 capacitance differs from its mirror image by at most 0.027 fF
 (pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
 most 0.078 fF (pair_net_spread, limit 0.1 fF), both from
-signoff/bawosc_core.toml in clean-clone run 4. Under
+signoff/bawosc_core.toml in clean-clone run 6. Under
 the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
 pad, a seventh of the 0.3 mV seed of the start-up row.
 
@@ -203,8 +201,7 @@ below.
 .. image:: img/pushing.png
 
 Both plots are made by scripts/plots.py from the clean-clone run at
-commit be9e461 (run 3, with the same circuit and the same figures as
-run 4), with the extracted core and bias.
+commit 93a02de (run 6), with the extracted core and bias.
 
 7 Open items
 ============

@@ -470,11 +470,17 @@ hand calculation and short runs, which gave the findings below.
        four fit decks, five ngspice processes in one job slot. From the
        21.9 min of run 5 the estimate is 25 to 29 min against the 30 min
        aim, not yet timed on a clean clone.
-     - risk
-     - Timed on a clean clone (record ``ci_time``). The fit decks still
-       run side by side in model mode.
-     - Record ``ci_time``. model_fit at slow and fast, timed (203 and
-       212 s of CPU).
+     - fails the 30 min aim
+     - Not fixed. Run 6 took 38.6 min. The sign-off starts benches in the
+       order of the rows, so the model bench starts only after the wakes
+       and the 63 duty runs (872 s in) and its transistor wake at typ,
+       about 1000 s on one thread, sets the end of the spec check
+       (1952 s), with the boost fault's three fits after it (264 s). The
+       cure still open is a shorter transistor wake in the model bench,
+       ended once both wakes have settled, and is listed as
+       ci_wall_time in signoff/pending.
+     - Record ``ci_time``, run 6. model_fit at slow and fast, timed (203
+       and 212 s of CPU).
    * - M4
      - The model wake has no dc path from XP or XN to ground, so its
        operating point fails in every run (singular matrix at xp, gmin and

@@ -24,37 +24,39 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-c379cea (run 4 of the run record ci_time in doc/runs, and the same in run 5
-at 4241c00), in its `signoff run` of signoff/bawosc.toml,
-signoff/bawosc_core.toml and signoff/bawosc_bias.toml. The core and the
-bias are drawn and extracted, and the top-level benches (wake, supply,
-standby, pushing, noise, duty and the buffer benches) simulate the merged
-copies of their extracted netlists, with the detector and the buffer as
-schematics. The sign-off prints "on the schematic" for these rows because
-the merged copies are given as the cells' netlists. The detector benches
-(det_trip, det_sinks) run on the detector's schematic and are marked so. No
-figure comes from a model, because the model is not built yet. The table
-gives each row of the specification, then the project's own rows.
+93a02de (run 6 of the run record ci_time in doc/runs), in its `signoff run`
+of signoff/bawosc.toml, signoff/bawosc_core.toml and
+signoff/bawosc_bias.toml. The core and the bias are drawn and extracted,
+and the top-level benches (wake, supply, standby, pushing, noise, duty and
+the buffer benches) simulate the merged copies of their extracted netlists,
+with the detector and the buffer as schematics. The sign-off prints "on the
+schematic" for these rows because the merged copies are given as the
+cells' netlists. The detector benches (det_trip, det_sinks) run on the
+detector's schematic and are marked so. Only model_agreement comes from the
+Verilog-A model, whose start-up the model bench sets beside that of its own
+transistor wake on the same netlists. The table gives each row of the
+specification, then the project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| amplitude (mV peak, differential) | at least 300 | 469.8 | 391.8 | 395.3 | extracted core and bias | met |
-| startup (us) | at most 2.0 | 0.959 | 1.092 | 1.169 | extracted core and bias | met |
-| supply_current (mA) | at most 0.75 | 0.713 | | | extracted core and bias | met |
-| standby_current (nA) | at most 100 | | | 86.3 | extracted core and bias | met |
-| duty_cycle (%) | 45 to 55 | 49.88 | 49.30 | 50.34 | extracted core and bias | met |
-| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.32 to 50.10 | 48.57 to 49.47 | 50.03 to 50.74 | extracted core and bias | met |
-| pushing (ppm) | at most 200 | 3.6 | | | extracted core and bias | met |
-| model_agreement (%) | at most 15 | | | | model not built | pending |
+| amplitude (mV peak, differential) | at least 300 | 481.7 | 398.2 | 420.4 | extracted core and bias | met |
+| startup (us) | at most 2.0 | 0.950 | 1.088 | 1.141 | extracted core and bias | met |
+| supply_current (mA) | at most 0.75 | 0.743 | | | extracted core and bias | met |
+| standby_current (nA) | at most 100 | | | 99.0 | extracted core and bias | met |
+| duty_cycle (%) | 45 to 55 | 50.30 | 49.31 | 50.96 | extracted core and bias | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 50.10 to 50.58 | 48.73 to 49.45 | 50.69 to 51.33 | extracted core and bias | met |
+| pushing (ppm) | at most 200 | 4.0 | | | extracted core and bias | met |
+| model_agreement (%) | at most 15 | 1.01 (model 0.940 us, transistors 0.950 us) | | | Verilog-A model against the extracted core and bias | met |
 | phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
-| function_typical (GHz) | 2.5275 to 2.5325 | 2.52940 | | | extracted core and bias | met |
-| function (GHz) | 2.5174 to 2.5427 | 2.52940 | 2.52931 | 2.52947 | extracted core and bias | met |
+| function_typical (GHz) | 2.5275 to 2.5325 | 2.52934 | | | extracted core and bias | met |
+| function (GHz) | 2.5174 to 2.5427 | 2.52934 | 2.52926 | 2.52940 | extracted core and bias | met |
 | core_stability (mV) | at most 5 | 0.00003 | 0.00003 | 0.00001 | extracted core and bias | met |
-| buffer_stability (deg) | at least 45 | 81.1 | 77.7 | 83.4 | extracted core and bias | met |
-| buffer_startup (ns) | at most 100 | 74.5 | 84.9 | 62.3 | extracted core and bias | met |
+| buffer_stability (deg) | at least 45 | 86.0 | 80.9 | 84.8 | extracted core and bias | met |
+| buffer_startup (ns) | at most 100 | 66.4 | 92.4 | 46.6 | extracted core and bias | met |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL | met |
 | logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | routed sequencer | met (slow and fast in one flow) |
 | logic_route (violations) | 0 | 0 | | | routed sequencer | met |
+| g_boost_ratio (fitted G at boost over nominal) | at least 1.5 | 2.151 | 1.803 | 2.253 | fit on the extracted core and bias | met |
 | core_margin (G/Gcrit, nominal) | at least 1.5 | 1.972 | 2.034 | 1.703 | extracted core and bias | met |
 | det_threshold (mV) | 340 to 460 | 401.8 | 387.0 | 421.0 | schematic | met |
 | det_threshold_mismatch (mV, 20 samples) | 340 to 460 | 366.9 to 429.3 | | | schematic | met |
@@ -62,21 +64,22 @@ gives each row of the specification, then the project's own rows.
 | det_current (uA) | at most 40 | 24.4 | 22.8 | 26.0 | schematic | met |
 | det_headroom, det_headroom_enable, det_headroom_driven (mV) | at least 150 | 269, 269, 322 | 251, 251, 303 | 280, 280, 331 | schematic | met |
 | det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
-| buffer_swing (% of VDD) | at least 80 | 101.4 | 83.0 | 96.6 | extracted core and bias | met |
-| duty_settling (%) | at most 1 | 0.32 | 0.05 | 0.14 | extracted core and bias | met |
-| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.004 to 0.62 | 0.005 to 0.97 | 0.035 to 0.74 | extracted core and bias | met |
+| buffer_swing (% of VDD) | at least 80 | 102.6 | 94.1 | 99.6 | extracted core and bias | met |
+| duty_settling (%) | at most 1 | 0.31 | 0.05 | 0.23 | extracted core and bias | met |
+| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.006 to 0.59 | 0.001 to 0.96 | 0.028 to 0.80 | extracted core and bias | met |
 | lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
 | core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.897 | 1.957 | 1.641 | Magic's flat netlist, bench bias | met |
 | pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | 0.027, 0.078 | | | extracted core | met |
 | tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
-The last line of `signoff run signoff/bawosc.toml` is SIGNOFF OPEN while
-model_agreement stands in signoff/pending, and the pending list also holds
-the open records and parts (the model, swing under mismatch at slow and at
-the slow crossing with best-case passives, the plan's text where the built
-design departs from it). Only SIGNOFF PASS is signed off, and this IP is
-not.
+The last line of each of the three `signoff run`s in run 6 is SIGNOFF PASS,
+with the four planted faults caught. signoff/pending, which CI prints,
+still holds two review records that miss their aim, the plan's text where
+the built design departs from it, the drawn core's gate capacitance
+against the plan's 5 % and the CI wall time of 38.6 min against its
+30 min aim. The standby current at fast (99.0 nA) and the supply current at
+typ (0.743 mA) sit close to their limits since the buffer's fifth cut.
 
 ## Use
 
@@ -84,7 +87,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command),
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and Netgen
 (which `signoff` runs for extraction and LVS), KLayout's Python module
 (`$PYTHON_EXE`, or the `klayout` package that CI installs from PyPI), Icarus
-Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and
+Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and
 Python 3 with pytest, NumPy and (for the datasheet plots only) Matplotlib.
 
 | Command            | What it does                                                         |
@@ -98,6 +101,12 @@ Python 3 with pytest, NumPy and (for the datasheet plots only) Matplotlib.
 | `make seeds`       | the settled seeds of the duty and pushing benches, into benches/seeds.spice |
 | `make crossings`   | each block's shortest bench at the crossings of the ranges, into doc/runs/ |
 | `make records`     | the long review runs, written to doc/runs/ (`record-lm` and `record-r6` as well) |
+| `make model`       | compiles the Verilog-A models in model/ with OpenVAF into build/model/ |
+| `make record-buffer-swing CHANGE="..."` | the buffer's swing at slow under mismatch and at the slow crossing with best-case passives, with supply, start and loop, into doc/runs/buffer_swing.txt |
+| `make record-model-agreement` | the model bench at typ, slow and fast, into doc/runs/model_agreement.txt |
+| `make record-model-seeds` | model start-up over 1000 kT/C seeds at typ, into doc/runs/model_seeds.txt |
+| `make datasheet`   | wake, supply and model start-up at nine supply and temperature combinations, into doc/runs/datasheet.txt |
+| `make datasheet-plots` | the datasheet's curves in doc/img/ from that record                 |
 
 `signoff run signoff/bawosc.toml` is the project's sign-off. Its last line
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -112,6 +121,7 @@ which add DRC, LVS and extraction.
 |-----------|--------------------------------------------------------------------------|
 | cells/    | the four analog blocks and the analog top level, hand-written SPICE     |
 | layout/   | the klayout.db script that draws the core and the bias                   |
+| model/    | Verilog-A models of the amplifier and the detector                       |
 | rtl/      | the sequencer                                                            |
 | verif/    | the sequencer's self-checking testbench and reset test                   |
 | benches/  | ngspice testbenches, the BVD resonator and the bench reference           |
