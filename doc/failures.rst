@@ -430,3 +430,20 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        so its lag ran to the end of its range.
      - Below a 10 % step the boost lag stands at its floor, which leaves the
        model unchanged, and the bench prints the ratio.
+   * - A block run with a current that was not a number was fitted, and
+       failed only as a lag at the edge of its range
+     - The period reader took NaN samples into the phasors, and the later
+       fits read the NaN as a poor residual.
+     - The period reader refuses a window whose voltage or current is not
+       a number (test on synthetic block runs).
+   * - The model wake started 24 % early at 1.2 V, -20 C and 1.32 V, 85 C
+     - The pads had no dc path to ground, so the operating point failed
+       and ngspice's transient fallback left a differential charge about
+       25 times the seed.
+     - 1 Gohm from each pad to ground (within 2.8 % at all nine supply and
+       temperature points, datasheet record).
+   * - CI on a clean clone took 38.6 min, against a 30 min aim
+     - The model bench starts after the wakes and the duty runs, as the
+       rows are ordered, and its single-thread transistor wake ends the
+       spec check. The boost fault refits three corners after it.
+     - Open, listed as ci_wall_time in signoff/pending.
