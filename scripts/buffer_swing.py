@@ -25,13 +25,10 @@ CROSSING = "slow_bcs"
 
 RANGE_ITEM = re.compile(r"(\w+)=([-+0-9.e]+)\.\.([-+0-9.e]+)")
 
-# limits of the rows that the record reads, as signoff/bawosc.toml and the
-# limits file give them
+# No row judges the swing of the mismatch samples, so the record holds them
+# to the buffer_swing row's own minimum. Every other verdict is the one that
+# signoff sim printed.
 SWING_MIN = 80
-DUTY_RANGE = (45, 55)
-SUPPLY_MAX = 0.75
-START_MAX = 100
-MARGIN_MIN = 45
 
 
 # ----------------------------------------------------------------------------
@@ -109,36 +106,29 @@ def judge(runs):
     """Result lines and misses; a figure that is missing is a miss."""
     lines, misses = [], []
     ranges = runs["mismatch"]["ranges"]
-    if "swing_pct" in ranges:
-        low, high = ranges["swing_pct"]
-        lines.append(f"{'swing, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
-        if low < SWING_MIN:
-            misses.append(f"slow samples swing down to {low:.2f} %")
-    if "duty_pct" in ranges:
-        low, high = ranges["duty_pct"]
-        lines.append(f"{'duty, ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
-        if low < DUTY_RANGE[0] or high > DUTY_RANGE[1]:
-            misses.append(f"slow samples have duty from {low:.2f} to {high:.2f} %")
+    for name, title in (("swing_pct", "swing"), ("duty_pct", "duty")):
+        if name in ranges:
+            low, high = ranges[name]
+            lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
+    if "swing_pct" in ranges and ranges["swing_pct"][0] < SWING_MIN:
+        misses.append(f"slow samples swing down to {ranges['swing_pct'][0]:.2f} %")
 
-    checks = [
-        ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%", lambda value: value >= SWING_MIN),
-        ("duty at slow_bcs", runs[CROSSING], "duty_pct", "%",
-         lambda value: DUTY_RANGE[0] <= value <= DUTY_RANGE[1]),
-        ("supply current at typ", runs["supply"], "current_ma", "mA", lambda value: value <= SUPPLY_MAX),
-        ("buffer_start at slow", runs["buffer_start"], "settle_ns", "ns", lambda value: value <= START_MAX),
-        ("loop phase margin at slow", runs["buffer_loop"], "phase_margin_deg", "deg",
-         lambda value: value >= MARGIN_MIN),
+    shown = [
+        ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%"),
+        ("duty at slow_bcs", runs[CROSSING], "duty_pct", "%"),
+        ("supply current at typ", runs["supply"], "current_ma", "mA"),
+        ("buffer_start at slow", runs["buffer_start"], "settle_ns", "ns"),
+        ("loop phase margin at slow", runs["buffer_loop"], "phase_margin_deg", "deg"),
     ]
-    for title, run, name, unit, holds in checks:
+    for title, run, name, unit in shown:
         value = figure(run, name)
         if value is None:
             lines.append(f"{title:30s} not printed")
             misses.append(f"{title} not printed")
             continue
         lines.append(f"{title:30s} {value:.4g} {unit} [{run['name']}]")
-        if not holds(value):
-            misses.append(f"{title} {value:.4g} {unit}")
 
+    # rows missed, runs that failed and figures not read, as signoff sim printed them
     for run in runs.values():
         misses += [f"{run['name']}: {failure}" for failure in run["failures"]]
     return lines, misses
