@@ -11,12 +11,12 @@
 * Supply, controls and oscillator
 * ---------------------------------------------------------------------------
 
-* The resonator is seeded 100 ns after the enable edge, once the bias and
-* the pads' common mode are up, at the corner's settled amplitude from
-* seeds.spice.
+* EN is high from the start, so the run begins at the enabled operating
+* point with the bias and the pads' common mode up. The resonator is seeded
+* 1 ns in at the corner's settled amplitude from seeds.spice.
 Vsup    vsup   0      {vdd}
 Rsup    vsup   vdd    0.5
-Venable en0    0      pwl(0 0 2n 0 2.1n {vdd})
+Venable en0    0      {vdd}
 Ren     en0    en     1k
 Vboost  boost0 0      0
 Rboost  boost0 boost  1k
@@ -25,10 +25,10 @@ Rdeten  deten0 det_en 1k
 Cdet    det    0      2f
 Vhalf   half   0      {vdd/2}
 
-Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed={settled_seed} tseed=100n
+Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed={settled_seed} tseed=1n
 
 .option method=trap
-.tran 1p 180n 0 4p
+.tran 1p 81n 0 4p
 
 .control
 set num_threads=1
@@ -40,8 +40,8 @@ save v(clk) v(clkb) v(half) v(xp) v(xn)
 
 run
 let diff = v(xp) - v(xn)
-meas tran early pp diff from=160n to=165n
-meas tran late pp diff from=175n to=180n
+meas tran early pp diff from=61n to=66n
+meas tran late pp diff from=76n to=81n
 if length(early) > 0
   if length(late) > 0
     let change = 100*abs(late - early)/early
@@ -52,14 +52,14 @@ end
 * The high time is taken from the first rising and first falling crossing
 * after the window opens, wrapped by one period where the fall comes
 * first, and averaged with the same pair 40 periods later.
-meas tran pr1 when v(clk)=v(half) rise=1 td=160n
-meas tran pr2 when v(clk)=v(half) rise=41 td=160n
-meas tran pf1 when v(clk)=v(half) fall=1 td=160n
-meas tran pf2 when v(clk)=v(half) fall=41 td=160n
-meas tran nr1 when v(clkb)=v(half) rise=1 td=160n
-meas tran nr2 when v(clkb)=v(half) rise=41 td=160n
-meas tran nf1 when v(clkb)=v(half) fall=1 td=160n
-meas tran nf2 when v(clkb)=v(half) fall=41 td=160n
+meas tran pr1 when v(clk)=v(half) rise=1 td=61n
+meas tran pr2 when v(clk)=v(half) rise=41 td=61n
+meas tran pf1 when v(clk)=v(half) fall=1 td=61n
+meas tran pf2 when v(clk)=v(half) fall=41 td=61n
+meas tran nr1 when v(clkb)=v(half) rise=1 td=61n
+meas tran nr2 when v(clkb)=v(half) rise=41 td=61n
+meas tran nf1 when v(clkb)=v(half) fall=1 td=61n
+meas tran nf2 when v(clkb)=v(half) fall=41 td=61n
 
 * A let whose right side names a missing vector keeps the old value, so
 * each count starts from zero.
@@ -89,11 +89,11 @@ if found = 8
 end
 
 * swing, highest low level and lowest high level of CLK and CLKB
-meas tran plow min v(clk) from=160n to=180n
-meas tran phigh max v(clk) from=160n to=180n
-meas tran nlow min v(clkb) from=160n to=180n
-meas tran nhigh max v(clkb) from=160n to=180n
-meas tran halfref avg v(half) from=160n to=180n
+meas tran plow min v(clk) from=61n to=81n
+meas tran phigh max v(clk) from=61n to=81n
+meas tran nlow min v(clkb) from=61n to=81n
+meas tran nhigh max v(clkb) from=61n to=81n
+meas tran halfref avg v(half) from=61n to=81n
 let found = 0
 let found = length(plow) + length(phigh) + length(nlow) + length(nhigh)
 let found = found + length(halfref)

@@ -10,7 +10,7 @@
 
 Vsup    vsup  0     {vrun}
 Rsup    vsup  vdd   0.5
-Venable en0   0     pwl(0 0 2n 0 2.1n {vrun})
+Venable en0   0     {vrun}
 Ren     en0   en    1k
 Vboost  boost0 0    0
 Rboost  boost0 boost 1k
@@ -18,13 +18,13 @@ Vdeten  deten0 0    0
 Rdeten  deten0 det_en 1k
 Cdet    det   0     2f
 
-* The resonator is seeded at the settled amplitude once the bias is up, so
-* the frequency is read on a settled oscillator. The seed follows the run
-* supply through vdd.
-Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed={pushing_seed} tseed=100n
+* Each run starts at the enabled operating point, and the resonator is
+* seeded 1 ns in at the settled amplitude, so the frequency is read on a
+* settled oscillator. The seed follows the run supply through vdd.
+Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed={pushing_seed} tseed=1n
 
 .option method=trap
-.tran 1p 250n 0 4p
+.tran 1p 151n 0 4p
 
 * The reference source follows vdd, so vdd moves with the run supply too.
 .control

@@ -9,11 +9,11 @@
 * Supply, controls and oscillator
 * ---------------------------------------------------------------------------
 
-* Seeded with 10 V on Cm 100 ns after the enable edge, once the bias and the
-* pads' common mode are up, as the duty bench is.
+* Started at the enabled operating point and seeded with 10 V on Cm 1 ns
+* in, as the duty bench is.
 Vsup    vsup   0      {vdd}
 Rsup    vsup   vdd    0.5
-Venable en0    0      pwl(0 0 2n 0 2.1n {vdd})
+Venable en0    0      {vdd}
 Ren     en0    en     1k
 Vboost  boost0 0      0
 Rboost  boost0 boost  1k
@@ -21,10 +21,10 @@ Vdeten  deten0 0      0
 Rdeten  deten0 det_en 1k
 Cdet    det    0      2f
 
-Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed=10 tseed=100n
+Xosc    vdd en boost det_en det xp xn clk clkb bench_oscillator vseed=10 tseed=1n
 
 .option method=trap
-.tran 1p 180n 0 4p
+.tran 1p 81n 0 4p
 
 * ---------------------------------------------------------------------------
 * Settled amplitude and seed
@@ -40,9 +40,9 @@ save v(xp) v(xn) v(xosc.xres.nm2) v(xosc.xres.nm3)
 run
 let diff = v(xp) - v(xn)
 let motional = v(xosc.xres.nm2) - v(xosc.xres.nm3)
-meas tran second pp diff from=145n to=155n
-meas tran third pp diff from=170n to=180n
-meas tran cm pp motional from=170n to=180n
+meas tran second pp diff from=46n to=56n
+meas tran third pp diff from=71n to=81n
+meas tran cm pp motional from=71n to=81n
 let lm = @l.xosc.xres.lm[inductance]
 let rm = @r.xosc.xres.rm[resistance]
 let found = 0

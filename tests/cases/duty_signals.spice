@@ -7,7 +7,7 @@ Vclk   clk  0  pulse(0 1.2 0 20p 20p {duty_clk*period - 20p} {period})
 Vclkb  clkb 0  pulse(0.1 1.1 100p 20p 20p {duty_clkb*period - 20p} {period})
 Vhalf  half 0  0.6
 
-* envelope steps from early to late at 170 ns, between the two read windows
-Benv   env  0  v = time < 170n ? {early} : {late}
+* envelope steps from early to late at 71 ns, between the two read windows
+Benv   env  0  v = time < 71n ? {early} : {late}
 Bxp    xp   0  v = 0.6 + v(env)*sin(6.283185307*{freq}*time)/2
 Bxn    xn   0  v = 0.6 - v(env)*sin(6.283185307*{freq}*time)/2
