@@ -164,6 +164,18 @@ def test_printed_values_need_exactly_one_line():
         model_bench.printed("nominal_g = x\n", ["nominal_g"])
 
 
+def test_agreement_wakes_end_early_and_refuse_another_stop(tmp_path):
+    deck = tmp_path / "wake.sp"
+    deck.write_text("* wake\n.tran 1p 2.52u 0 4p\n.end\n")
+    model_bench.stop_at(deck, "1.8u")
+    assert deck.read_text() == "* wake\n.tran 1p 1.8u 0 4p\n.end\n"
+    for text in ("* wake\n.tran 1p 2.5u 0 4p\n.end\n", "* wake\n.end\n",
+                 "* wake\n.tran 1p 2.52u 0 4p\n.tran 1p 2.52u 0 4p\n"):
+        deck.write_text(text)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.stop_at(deck, "1.8u")
+
+
 def write_wake(path, release, final, grow_until=0.7e-6, stop=2.52e-6):
     step = 20e-12
     time = np.arange(0, stop, step)
