@@ -39,9 +39,9 @@ BOOST_STEPS = 219e-9
 # The agreement wakes stop at 1.8 us, not at the wake bench's 2.52 us, for
 # 70 % of the run time. The envelope has then relaxed for about seven
 # resonator time constants after the release, and a typical 2.52 us wake cut
-# at 1.8 us gives the same start-up to five digits.
+# at 1.8 us gives the same start-up to five digits. A breakpoint ends the run,
+# because a transient ending at 1.8 us failed on its last step at slow.
 AGREEMENT_STOP = "1.8u"
-TRAN_LINE = r"^\.tran 1p 2\.52u 0 4p$"
 
 # The limiting settles within a period or two, so the envelope lag stands at
 # the floor that keeps the rectified ripple down to about 2 %.
@@ -87,10 +87,10 @@ def compose(deck, folder, name, header):
 
 
 def stop_at(path, stop):
-    """Rewrite the deck at path to end its transient at stop."""
-    text, count = re.subn(TRAN_LINE, f".tran 1p {stop} 0 4p", path.read_text(), flags=re.MULTILINE)
+    """Rewrite the deck at path to halt its one run at the first step past stop."""
+    text, count = re.subn(r"^run$", f"stop when time > {stop}\nrun", path.read_text(), flags=re.MULTILINE)
     if count != 1:
-        raise BenchError(f"{path.name} must hold one '.tran 1p 2.52u 0 4p' line, not {count}")
+        raise BenchError(f"{path.name} must hold one 'run' line, not {count}")
     path.write_text(text)
 
 

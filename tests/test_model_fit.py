@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -164,16 +165,27 @@ def test_printed_values_need_exactly_one_line():
         model_bench.printed("nominal_g = x\n", ["nominal_g"])
 
 
-def test_agreement_wakes_end_early_and_refuse_another_stop(tmp_path):
+def test_agreement_wakes_end_early_and_refuse_another_deck(tmp_path):
     deck = tmp_path / "wake.sp"
-    deck.write_text("* wake\n.tran 1p 2.52u 0 4p\n.end\n")
+    deck.write_text("* wake\n.control\nsave v(xp)\nrun\nwrdata wake.txt v(xp)\n.endc\n")
     model_bench.stop_at(deck, "1.8u")
-    assert deck.read_text() == "* wake\n.tran 1p 1.8u 0 4p\n.end\n"
-    for text in ("* wake\n.tran 1p 2.5u 0 4p\n.end\n", "* wake\n.end\n",
-                 "* wake\n.tran 1p 2.52u 0 4p\n.tran 1p 2.52u 0 4p\n"):
+    assert deck.read_text() == "* wake\n.control\nsave v(xp)\nstop when time > 1.8u\nrun\nwrdata wake.txt v(xp)\n.endc\n"
+    for text in ("* wake\n.control\n.endc\n", "* wake\n.control\nrun\nrun\n.endc\n"):
         deck.write_text(text)
         with pytest.raises(model_bench.BenchError):
             model_bench.stop_at(deck, "1.8u")
+
+
+def test_a_halted_run_keeps_its_record(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "halt.sp"
+    deck.write_text("* halt\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.tran 1p 20n 0 4p\n"
+                    ".control\nsave v(b)\nrun\nwrdata halt.txt v(b)\n.endc\n.end\n")
+    model_bench.stop_at(deck, "7n")
+    model_bench.ngspice(deck)
+    time = np.loadtxt(tmp_path / "halt.txt")[:, 0]
+    assert 7e-9 < time[-1] < 7e-9 + 5e-12 and len(time) > 1000
 
 
 def write_wake(path, release, final, grow_until=0.7e-6, stop=2.52e-6):
