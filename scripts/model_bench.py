@@ -39,9 +39,10 @@ BOOST_STEPS = 219e-9
 # The agreement wakes stop at 1.8 us, not at the wake bench's 2.52 us, for
 # 70 % of the run time. The envelope has then relaxed for about seven
 # resonator time constants after the release, and a typical 2.52 us wake cut
-# at 1.8 us gives the same start-up to five digits. A breakpoint ends the run,
-# because a transient ending at 1.8 us failed on its last step at slow.
-AGREEMENT_STOP = "1.8u"
+# at 1.8 us gives the same start-up to five digits. The run halts on a ramp
+# that reads the time in us, because ending it on a time breakpoint (a .tran
+# stop or 'stop when time') failed at slow with a last step of 5e-24 s.
+AGREEMENT_STOP_US = 1.8
 
 # The limiting settles within a period or two, so the envelope lag stands at
 # the floor that keeps the rectified ripple down to about 2 %.
@@ -86,11 +87,15 @@ def compose(deck, folder, name, header):
     return path
 
 
-def stop_at(path, stop):
-    """Rewrite the deck at path to halt its one run at the first step past stop."""
-    text, count = re.subn(r"^run$", f"stop when time > {stop}\nrun", path.read_text(), flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"{path.name} must hold one 'run' line, not {count}")
+def stop_at(path, stop_us):
+    """Rewrite the deck at path to halt its one run at the first step past stop_us."""
+    text = path.read_text()
+    text, controls = re.subn(r"^\.control$", "Vstopclock stopclock 0 pwl(0 0 1 1e6)\n.control", text,
+                             flags=re.MULTILINE)
+    text, runs = re.subn(r"^run$", f"save v(stopclock)\nstop when v(stopclock) > {stop_us:g}\nrun", text,
+                         flags=re.MULTILINE)
+    if (controls, runs) != (1, 1):
+        raise BenchError(f"{path.name} must hold one .control and one 'run' line, not {controls} and {runs}")
     path.write_text(text)
 
 
@@ -290,12 +295,12 @@ def read_cards(path):
     return lines
 
 
-def model_wake(folder, cards, vdd, temp, vseed=0.3e-3, iseed=0.0, name="model_wake", stop=None):
+def model_wake(folder, cards, vdd, temp, vseed=0.3e-3, iseed=0.0, name="model_wake", stop_us=None):
     """Start-up, release and final amplitude of the models on the resonator.
 
     cards are the .model lines of a fit at the same corner. The seeds are
-    the voltage on Cm and the current in Lm at the enable edge. stop, where
-    given, ends the run earlier than the deck does.
+    the voltage on Cm and the current in Lm at the enable edge. stop_us, where
+    given, halts the run earlier than the deck ends it.
     """
     folder = Path(folder)
     for path in OSDI:
@@ -313,8 +318,8 @@ def model_wake(folder, cards, vdd, temp, vseed=0.3e-3, iseed=0.0, name="model_wa
         if count != 1:
             raise BenchError(f"model_wake.sp must set {param} once")
     path.write_text(text.replace("wrdata model_wake.txt", f"wrdata {name}.txt"))
-    if stop:
-        stop_at(path, stop)
+    if stop_us:
+        stop_at(path, stop_us)
     ngspice(path, env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
     return wake_startup(folder / f"{name}.txt", vdd)
 
@@ -337,10 +342,10 @@ def wake_startup(path, vdd):
     return {"startup_us": 1e6 * start, "release_us": 1e6 * (release - edge), "amplitude_mv": 1e3 * final}
 
 
-def transistor_wake(folder, header, stop):
-    """The wake bench's own deck on the same netlist, ended at stop, read by its own script."""
+def transistor_wake(folder, header, stop_us):
+    """The wake bench's own deck on the same netlist, halted at stop_us, read by its own script."""
     path = compose(ROOT / "benches" / "wake.sp", folder, "wake", header)
-    stop_at(path, stop)
+    stop_at(path, stop_us)
     ngspice(path, timeout=5400)
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "wake_post.py"),
                              "--data", str(Path(folder) / "wake.txt"), "--vdd", os.environ["SIGNOFF_VDD"]],
@@ -390,9 +395,9 @@ def main():
         figures = {}
         if args.mode == "model":
             with ThreadPoolExecutor(max_workers=1) as pool:
-                transistor = pool.submit(transistor_wake, folder, header, AGREEMENT_STOP)
+                transistor = pool.submit(transistor_wake, folder, header, AGREEMENT_STOP_US)
                 fitted, cards = fit_mode(folder, header, args.workers, vdd)
-                model = model_wake(folder, cards, vdd, temp, stop=AGREEMENT_STOP)
+                model = model_wake(folder, cards, vdd, temp, stop_us=AGREEMENT_STOP_US)
                 wake = transistor.result()
             figures.update(fitted)
             figures["startup_model_us"] = model["startup_us"]

@@ -168,12 +168,13 @@ def test_printed_values_need_exactly_one_line():
 def test_agreement_wakes_end_early_and_refuse_another_deck(tmp_path):
     deck = tmp_path / "wake.sp"
     deck.write_text("* wake\n.control\nsave v(xp)\nrun\nwrdata wake.txt v(xp)\n.endc\n")
-    model_bench.stop_at(deck, "1.8u")
-    assert deck.read_text() == "* wake\n.control\nsave v(xp)\nstop when time > 1.8u\nrun\nwrdata wake.txt v(xp)\n.endc\n"
-    for text in ("* wake\n.control\n.endc\n", "* wake\n.control\nrun\nrun\n.endc\n"):
+    model_bench.stop_at(deck, 1.8)
+    assert deck.read_text() == ("* wake\nVstopclock stopclock 0 pwl(0 0 1 1e6)\n.control\nsave v(xp)\n"
+                                "save v(stopclock)\nstop when v(stopclock) > 1.8\nrun\nwrdata wake.txt v(xp)\n.endc\n")
+    for text in ("* wake\n.control\n.endc\n", "* wake\n.control\nrun\nrun\n.endc\n", "* wake\nrun\n"):
         deck.write_text(text)
         with pytest.raises(model_bench.BenchError):
-            model_bench.stop_at(deck, "1.8u")
+            model_bench.stop_at(deck, 1.8)
 
 
 def test_a_halted_run_keeps_its_record(tmp_path):
@@ -182,7 +183,7 @@ def test_a_halted_run_keeps_its_record(tmp_path):
     deck = tmp_path / "halt.sp"
     deck.write_text("* halt\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.tran 1p 20n 0 4p\n"
                     ".control\nsave v(b)\nrun\nwrdata halt.txt v(b)\n.endc\n.end\n")
-    model_bench.stop_at(deck, "7n")
+    model_bench.stop_at(deck, 0.007)
     model_bench.ngspice(deck)
     time = np.loadtxt(tmp_path / "halt.txt")[:, 0]
     assert 7e-9 < time[-1] < 7e-9 + 5e-12 and len(time) > 1000
