@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all rtl wake test pytest signoff pending clean layout layout-png extracted datasheet datasheet-plots
+.PHONY: all rtl wake test pytest signoff pending clean layout layout-png extracted datasheet datasheet-plots $(SIGNOFF_RUNS)
 
 # typical wake
 all: wake
@@ -21,17 +22,21 @@ build/rtl/bawosc_seq.vvp: rtl/bawosc_seq.sv
 wake: rtl
 	$(SIGNOFF) sim signoff/bawosc.toml wake --corner typ
 
-# tests that CI runs
-test: rtl pytest signoff pending
+# Tests that CI runs. pytest and the three sign-off runs go side by side,
+# since the model bench's single-thread wake ends the longest run; each
+# prints its whole output when it ends.
+test: rtl extracted model
+	@$(MAKE) --no-print-directory -j -Otarget pytest signoff
+	@$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extracted model
-	@set -e; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config -j $(JOBS); \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: rtl extracted model
+	@echo "== signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml -j $(JOBS) -v
 
 pending:
 	@echo "== signoff/pending"

@@ -213,10 +213,20 @@ signoff/pending lists each with its figure.
   up from the simulator's own rounding instead of ending in TIMEOUT, and a
   typical wake at a 2 ps step moves start-up by 4.0 % and frequency by
   237 ppm against the 4 ps step of the benches.
-- The drawn core adds more than 5 % to the NMOS gate capacitance when it is
-  read against the device alone.
-- The plan's text still gives the third buffer cut's current and draws
-  each pair of the core as one row.
+- The supply bench reads 300 to 400 ns after its seed, at 437 mV on the
+  pads. A settled typical wake draws 0.7706 mA, above the 0.75 mA limit,
+  so the supply current figure in section 4 is not yet a settled read.
+- core_gm loads the pads with lossless 15 fF stand-ins. With the real
+  detector and buffer the fitted conductance at fast gives G/Gcrit of about
+  1.42, against 1.5.
+- Standby at fast and 85 C is 99.0 nA against a 90 nA budget, and has no
+  mismatch row yet.
+- The buffer swing at the slow crossing with best-case passives and the
+  detector threshold at both passive crossings have not been run under
+  mismatch. The threshold at the crossings (455.4 and 356.5 mV) leaves the
+  340 to 460 mV window once the typical mismatch spread is added.
+- Five deck measurements have no known-answer test, and the layout rule
+  script counts an uncontacted P+ island as a tie.
 
 8 Supply and temperature
 ========================

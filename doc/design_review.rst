@@ -260,10 +260,14 @@ below.
      - 63 duty runs, a longer duty window, the model bench and flat
        extracted netlists come to 36 to 39 min of CI.
      - CI over its aim
-     - The duty bench is seeded at each corner's settled amplitude (two
-       passes of 180 ns, about 2 CPU-min a run). The top-level benches
-       sign off merged copies of the extracted core and bias, since the
-       flat netlist slowed a typical wake from 14.6 to 34.7 CPU-min.
+     - The duty bench is seeded at each corner's settled amplitude. The
+       top-level benches sign off merged copies of the extracted core and
+       bias, since the flat netlist slowed a typical wake from 14.6 to
+       34.7 CPU-min. After run 7 (40.0 min, 215 CPU-min) the duty, settled
+       and pushing benches start at the enabled operating point and seed
+       1 ns in (34 to 47 CPU-s a duty run, against 65), det_trip ends at
+       0.7 us, the model bench halts its wakes at 1.8 us, and pytest and
+       the three sign-off runs go side by side.
      - Records ``extracted_wake_time`` and ``ci_time`` in ``doc/runs/``.
 
 The fourth buffer cut, the detector's enable change, the drawn core and

@@ -442,8 +442,26 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        25 times the seed.
      - 1 Gohm from each pad to ground (within 2.8 % at all nine supply and
        temperature points, datasheet record).
-   * - CI on a clean clone took 38.6 min, against a 30 min aim
-     - The model bench starts after the wakes and the duty runs, as the
-       rows are ordered, and its single-thread transistor wake ends the
-       spec check. The boost fault refits three corners after it.
-     - Open, listed as ci_wall_time in signoff/pending.
+   * - CI on a clean clone took 38.6 min and 215 CPU-min, against 30 min
+       and 180 CPU-min
+     - The model bench starts after the wakes and the 63 duty runs, as the
+       locked rows are ordered, and its single-thread transistor wake of
+       2.52 us ends the spec check. The boost fault refits three corners
+       after it.
+     - The duty, settled and pushing benches start at the enabled
+       operating point and seed the resonator 1 ns in, instead of 100 ns
+       after an enable edge (a duty run at typ from 65 s to 34 to 47 s of
+       CPU). det_trip ends at 0.7 us, above any passing trip (64 to 42 s).
+       The model bench halts its wakes at 1.8 us. pytest and the three
+       sign-off runs go side by side (run record ci_time, run 8).
+   * - The model bench's slow transistor wake stopped with 'timestep too
+       small' at 1.8 us (run record model_agreement at commits e3c91b5 and
+       8ced78c)
+     - The run was ended at 1.8 us on a time breakpoint, first as the
+       .tran stop and then with 'stop when time > 1.8u', and at slow both
+       left a last step of 5e-24 s. The same wake halted at 1.79 us failed
+       alike and at 1.81 and 1.82 us did not, so a safe stop time cannot
+       be told in advance.
+     - The deck keeps its 2.52 us transient and halts on a ramp source that
+       reads the time in us (stop when v(stopclock) > 1.8), which sets no
+       breakpoint, so the steps up to 1.8 us are the wake bench's own.

@@ -93,7 +93,7 @@ Python 3 with pytest, NumPy and (for the datasheet plots only) Matplotlib.
 | Command            | What it does                                                         |
 |--------------------|----------------------------------------------------------------------|
 | `make`             | the typical wake, printing start-up, amplitude and frequency         |
-| `make test`        | the tests that CI runs: pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test`        | the tests that CI runs: pytest and `signoff run -v` on each configuration in signoff/ side by side, then signoff/pending |
 | `make layout`      | draws bawosc_core and bawosc_bias into build/gds/                    |
 | `make extracted`   | extracts both cells and writes the merged copies that the top-level benches simulate |
 | `make layout-rules`| the project's own LU.b and wide-line spacing measure on both cells   |
