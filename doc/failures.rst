@@ -327,6 +327,14 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - The pair is drawn as its own mirror image (see the layout section).
        Both wakes now start up at 0.959 us (record r8_seeds at commit
        6d3c4c0).
+   * - The sequencer's OpenROAD flow stopped with no rule for
+       2_1_floorplan.sdc once pytest and the sign-off runs went side by
+       side (run record ci_time, run 8)
+     - The parallel make above the sign-off passed its -j and job server
+       down through MAKEFLAGS, and the flow's own make then ran its
+       floorplan steps out of order.
+     - scripts/logic_flow.py calls the flow without the caller's make
+       settings (test in tests/test_logic_flow.py).
 
 5 Layout
 ========

@@ -61,6 +61,17 @@ def run(command, log, env):
         raise FlowError(f"{command[0]} failed, see {log}")
 
 
+def flow_environment(environ, root):
+    """The caller's environment for the flow, without the settings of a make above it.
+
+    A parallel make above hands its job server and -j down through MAKEFLAGS,
+    and the flow's make then races its own floorplan steps.
+    """
+    env = {name: value for name, value in environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    return dict(env, PROJECT_ROOT=str(root), TMPDIR="/tmp")
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
@@ -68,7 +79,7 @@ def main():
         return 2
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    env = dict(os.environ, PROJECT_ROOT=str(ROOT), TMPDIR="/tmp")
+    env = flow_environment(os.environ, ROOT)
 
     try:
         run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",

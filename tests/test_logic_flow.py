@@ -44,3 +44,10 @@ def test_violations_counted():
 def test_garbled_report_fails():
     with pytest.raises(logic_flow.FlowError):
         logic_flow.count_violations("Short at somewhere\n")
+
+
+def test_flow_runs_without_the_make_above_it():
+    caller = {"PATH": "/usr/bin", "MAKEFLAGS": " -j --jobserver-auth=fifo:/tmp/x -Otarget",
+              "MFLAGS": "-j", "MAKELEVEL": "1", "MAKEOVERRIDES": "", "TMPDIR": "/var/tmp/long"}
+    env = logic_flow.flow_environment(caller, Path("/work/project"))
+    assert env == {"PATH": "/usr/bin", "PROJECT_ROOT": "/work/project", "TMPDIR": "/tmp"}
