@@ -16,7 +16,7 @@ and raises READY. Two buffers turn the pad voltages into the clocks CLK and
 CLKB.
 
 Every figure in this datasheet comes from one ``.ci/run`` on a clean clone
-at commit 93a02de (run record ci_time, run 6), unless the text names
+at commit 8f8d1e0 (run record ci_time, run 9), unless the text names
 another run. The core and the bias
 are drawn, and the top-level benches simulate merged copies of their
 extracted netlists (``make extracted``). The detector and the buffer are
@@ -84,8 +84,8 @@ slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
 from schematic block benches. The figures of this section were printed by
-one ``.ci/run`` on a clean clone at commit 93a02de (run record ci_time,
-run 6), except where another run record is named.
+one ``.ci/run`` on a clean clone at commit 8f8d1e0 (run record ci_time,
+run 9), except where another run record is named.
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
@@ -96,9 +96,9 @@ Amplitude, differential (mV)      E     481.7        398.2        420.4        3
 Frequency after a wake (GHz)      E     2.52934      2.52926      2.52940      see note
 Supply current, nominal (mA)      E     0.743                                  0.75 max
 Disabled current (nA)             E                               99.0         100 max
-Duty cycle at VDD/2 (%)           E     50.30        49.31        50.96        45 to 55
-Duty cycle, 20 samples (%)        E     50.10-50.58  48.73-49.45  50.69-51.33  45 to 55
-CLK swing, share of VDD (%)       E     102.6        94.1         99.6         80 min
+Duty cycle at VDD/2 (%)           E     50.27        49.37        50.95        45 to 55
+Duty cycle, 20 samples (%)        E     49.75-50.55  48.78-49.53  50.67-51.34  45 to 55
+CLK swing, share of VDD (%)       E     102.6        90.3         99.6         80 min
 Buffer loop phase margin (deg)    E     86.0         80.9         84.8         45 min
 Buffer start-up (ns)              E     66.4         92.4         46.6         100 max
 Detector threshold (mV)           S     401.8        387.0        421.0        340 to 460
@@ -107,13 +107,23 @@ G/Gcrit, nominal bias             E     1.972        2.034        1.703        1
 Phase noise at 100 kHz (dBc/Hz)   E     -123.4       -124.1       -122.6       estimate
 ================================  ====  ===========  ===========  ===========  ==========
 
+Three figures sit within 10 % of their limits: the supply current at typ
+(0.743 mA against 0.75 mA, read before the oscillator has settled, see
+section 7), the disabled current at fast (99.0 nA against 100 nA) and the
+buffer start-up at slow (92.4 ns against 100 ns).
+
 The frequency is within 0.1 % of 2.53 GHz at typ and within 0.5 % at every
 corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
 and bias (run record lm_select, on the layout before the pairs were drawn
 symmetric). Across 1.08 V to 1.32 V at typ the
-frequency moves by 4.0 ppm (limit 200 ppm). Typical wakes on the
+frequency moves by 4.1 ppm (limit 200 ppm). The duty and pushing benches
+start at the enabled operating point and seed the resonator 1 ns in at the
+settled amplitude of a short settled run (benches/seeds.spice). At slow the
+duty bench reads CLK with about 383 mV on the pads, 4 % below the 398 mV
+that a wake settles to, while the amplitude rises 0.48 % across its read
+window (duty_settling, limit 1 %). Typical wakes on the
 extracted core from seeds of +0.3 mV and -0.3 mV both start up at
 0.959 us (run record r8_seeds at commit 6d3c4c0, before the buffer's fifth cut), so the sign of the seed
 does not matter. Under 20 mismatch samples
@@ -164,7 +174,7 @@ and XN run on Metal4 to the cell edge. On the extracted core a wiring
 capacitance differs from its mirror image by at most 0.027 fF
 (pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
 most 0.078 fF (pair_net_spread, limit 0.1 fF), both from
-signoff/bawosc_core.toml in clean-clone run 6. Under
+signoff/bawosc_core.toml in clean-clone run 9. Under
 the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
 pad, a seventh of the 0.3 mV seed of the start-up row.
 
@@ -201,7 +211,7 @@ below.
 .. image:: img/pushing.png
 
 Both plots are made by scripts/plots.py from the clean-clone run at
-commit 93a02de (run 6), with the extracted core and bias.
+commit 8f8d1e0 (run 9), with the extracted core and bias.
 
 7 Open items
 ============
@@ -299,9 +309,10 @@ OpenVAF.
 The model bench (``signoff sim signoff/bawosc.toml model``) fits every
 parameter at its corner from short block runs on the extracted core and
 bias with the detector and buffer as loads, then wakes the model and the
-transistors on the same BVD resonator and sequencer. The table below gives
+transistors on the same BVD resonator and sequencer. Both wakes are
+halted at 1.8 us, not at the wake bench's 2.52 us. The table below gives
 the fit and the two start-ups at the three corners (run record
-model_agreement, at commit 647d74d, ``make record-model-agreement``).
+model_agreement, at commit 3c0c045, ``make record-model-agreement``).
 
 ==================================  ========  ========  ========
 Figure                              typ       slow      fast
@@ -318,10 +329,16 @@ Enable delay to half (ns)           94.7      116.9     75.7
 Boost lag (ns)                      1.69      2.06      1.70
 Detector threshold (mV)             386.1     371.9     405.4
 Detector latency (ns)               18.1      17.6      18.5
-Start-up, model (us)                0.940     1.103     1.141
-Start-up, extracted (us)            0.950     1.087     1.141
-Model error (%)                     1.01      1.41      0.02
+Start-up, model (us)                0.940     1.103     1.136
+Start-up, extracted (us)            0.950     1.087     1.136
+Model error (%)                     1.01      1.43      0.03
 ==================================  ========  ========  ========
+
+At typ and slow the extracted start-up is the wake bench's to within
+0.1 %. At fast the envelope still relaxes after 1.7 us, so the amplitude
+read over the last 100 ns of the halted wake is 0.35 % above the 2.52 us
+wake's and the start-up 0.45 % earlier (1.136 against 1.141 us), and the
+model's start-up moves with it.
 
 The specification's model_agreement row asks for 15 % at typ. The planted
 fault that ties the boost fingers' gate to VSS leaves the model bench in

@@ -458,10 +458,11 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        after it.
      - The duty, settled and pushing benches start at the enabled
        operating point and seed the resonator 1 ns in, instead of 100 ns
-       after an enable edge (a duty run at typ from 65 s to 34 to 47 s of
-       CPU). det_trip ends at 0.7 us, above any passing trip (64 to 42 s).
+       after an enable edge (65 s of CPU a duty run at typ before, about
+       34 s on average over the mismatch runs after). det_trip ends at 0.7 us, above any passing trip (64 to 42 s).
        The model bench halts its wakes at 1.8 us. pytest and the three
-       sign-off runs go side by side (run record ci_time, run 8).
+       sign-off runs go side by side: 27.5 min and 174.7 CPU-min (run
+       record ci_time, run 9).
    * - The model bench's slow transistor wake stopped with 'timestep too
        small' at 1.8 us (run record model_agreement at commits e3c91b5 and
        8ced78c)

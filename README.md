@@ -24,7 +24,7 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-93a02de (run 6 of the run record ci_time in doc/runs), in its `signoff run`
+8f8d1e0 (run 9 of the run record ci_time in doc/runs), in its `signoff run`
 of signoff/bawosc.toml, signoff/bawosc_core.toml and
 signoff/bawosc_bias.toml. The core and the bias are drawn and extracted,
 and the top-level benches (wake, supply, standby, pushing, noise, duty and
@@ -34,18 +34,20 @@ schematic" for these rows because the merged copies are given as the
 cells' netlists. The detector benches (det_trip, det_sinks) run on the
 detector's schematic and are marked so. Only model_agreement comes from the
 Verilog-A model, whose start-up the model bench sets beside that of its own
-transistor wake on the same netlists. The table gives each row of the
-specification, then the project's own rows.
+transistor wake on the same netlists, halted at 1.8 us. The duty and
+pushing benches start at the enabled operating point and seed the
+resonator 1 ns in. The table gives each row of the specification, then the
+project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | amplitude (mV peak, differential) | at least 300 | 481.7 | 398.2 | 420.4 | extracted core and bias | met |
 | startup (us) | at most 2.0 | 0.950 | 1.088 | 1.141 | extracted core and bias | met |
-| supply_current (mA) | at most 0.75 | 0.743 | | | extracted core and bias | met |
+| supply_current (mA) | at most 0.75 | 0.743 | | | extracted core and bias | met as read, 300 to 400 ns after its seed; a settled wake draws 0.7706 (pending supply_settled) |
 | standby_current (nA) | at most 100 | | | 99.0 | extracted core and bias | met |
-| duty_cycle (%) | 45 to 55 | 50.30 | 49.31 | 50.96 | extracted core and bias | met |
-| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 50.10 to 50.58 | 48.73 to 49.45 | 50.69 to 51.33 | extracted core and bias | met |
-| pushing (ppm) | at most 200 | 4.0 | | | extracted core and bias | met |
+| duty_cycle (%) | 45 to 55 | 50.27 | 49.37 | 50.95 | extracted core and bias | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.75 to 50.55 | 48.78 to 49.53 | 50.67 to 51.34 | extracted core and bias | met |
+| pushing (ppm) | at most 200 | 4.1 | | | extracted core and bias | met |
 | model_agreement (%) | at most 15 | 1.01 (model 0.940 us, transistors 0.950 us) | | | Verilog-A model against the extracted core and bias | met |
 | phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
 | function_typical (GHz) | 2.5275 to 2.5325 | 2.52934 | | | extracted core and bias | met |
@@ -57,29 +59,34 @@ specification, then the project's own rows.
 | logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | routed sequencer | met (slow and fast in one flow) |
 | logic_route (violations) | 0 | 0 | | | routed sequencer | met |
 | g_boost_ratio (fitted G at boost over nominal) | at least 1.5 | 2.151 | 1.803 | 2.253 | fit on the extracted core and bias | met |
-| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.972 | 2.034 | 1.703 | extracted core and bias | met |
+| core_margin (G/Gcrit, nominal) | at least 1.5 | 1.972 | 2.034 | 1.703 | extracted core and bias, 15 fF stand-ins on the pads | met; about 1.42 at fast with the real loads (pending core_margin_loads) |
 | det_threshold (mV) | 340 to 460 | 401.8 | 387.0 | 421.0 | schematic | met |
 | det_threshold_mismatch (mV, 20 samples) | 340 to 460 | 366.9 to 429.3 | | | schematic | met |
 | det_false_trip, det_false_trip_mismatch | 0 | 0, 0 in 20 samples | 0 | 0 | schematic | met |
 | det_current (uA) | at most 40 | 24.4 | 22.8 | 26.0 | schematic | met |
 | det_headroom, det_headroom_enable, det_headroom_driven (mV) | at least 150 | 269, 269, 322 | 251, 251, 303 | 280, 280, 331 | schematic | met |
 | det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
-| buffer_swing (% of VDD) | at least 80 | 102.6 | 94.1 | 99.6 | extracted core and bias | met |
-| duty_settling (%) | at most 1 | 0.31 | 0.05 | 0.23 | extracted core and bias | met |
-| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.006 to 0.59 | 0.001 to 0.96 | 0.028 to 0.80 | extracted core and bias | met |
+| buffer_swing (% of VDD) | at least 80 | 102.6 | 90.3 | 99.6 | extracted core and bias | met |
+| duty_settling (%) | at most 1 | 0.38 | 0.48 | 0.23 | extracted core and bias | met |
+| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.0002 to 0.68 | 0.058 to 0.75 | 0.021 to 0.80 | extracted core and bias | met |
 | lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
 | core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.897 | 1.957 | 1.641 | Magic's flat netlist, bench bias | met |
 | pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | 0.027, 0.078 | | | extracted core | met |
 | tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
-The last line of each of the three `signoff run`s in run 6 is SIGNOFF PASS,
-with the four planted faults caught. signoff/pending, which CI prints,
-still holds two review records that miss their aim, the plan's text where
-the built design departs from it, the drawn core's gate capacitance
-against the plan's 5 % and the CI wall time of 38.6 min against its
-30 min aim. The standby current at fast (99.0 nA) and the supply current at
-typ (0.743 mA) sit close to their limits since the buffer's fifth cut.
+The last line of each of the three `signoff run`s in run 9 is SIGNOFF PASS,
+with the four planted faults caught. The whole run took 27.5 min wall and
+174.7 CPU-min on 8 cores. signoff/pending, which CI prints, still holds two
+review records that miss their aim and the findings of the design review
+of the landed design that are not built yet: the supply current on a
+settled oscillator (0.7706 mA in a settled typical wake, above the 0.75 mA
+limit, while the supply bench reads 0.743 mA early), the core's margin
+with the real detector and buffer on the pads (about 1.42 at fast), the
+standby margin, mismatch at the passive crossings, five deck measurements
+without a known-answer test, and the layout rule script's ties. The
+standby current at fast (99.0 nA), the supply current at typ (0.743 mA)
+and the CPU time (174.7 of 180 CPU-min) sit within 10 % of their limits.
 
 ## Use
 
