@@ -123,7 +123,10 @@ start at the enabled operating point and seed the resonator 1 ns in at the
 settled amplitude of a short settled run (benches/seeds.spice). At slow the
 duty bench reads CLK with about 383 mV on the pads, 4 % below the 398 mV
 that a wake settles to, while the amplitude rises 0.48 % across its read
-window (duty_settling, limit 1 %). Typical wakes on the
+window (duty_settling, limit 1 %). The pushing bench reads its frequency
+over the last 100 ns of each run, across which the envelope still moves by
+up to 2.1 % (at 1.08 V), against the plan's 1 %, and this stays open in
+signoff/pending. Typical wakes on the
 extracted core from seeds of +0.3 mV and -0.3 mV both start up at
 0.959 us (run record r8_seeds at commit 6d3c4c0, before the buffer's fifth cut), so the sign of the seed
 does not matter. Under 20 mismatch samples

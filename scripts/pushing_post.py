@@ -12,11 +12,18 @@ import bawosc_measure as measure  # noqa: E402
 
 SUPPLIES = {"1080": 1.08, "1200": 1.20, "1320": 1.32}
 WINDOW = 100e-9
+ENDS = 10e-9
 
 
-def run_frequency(path):
+def read_run(path):
+    """Frequency, and the envelope's change from the first to the last 10 ns of the window in %."""
     time, (diff,) = measure.read_wrdata(path, 1)
-    return measure.frequency(time, diff, time[-1] - WINDOW, time[-1])
+    stop = time[-1]
+    frequency = measure.frequency(time, diff, stop - WINDOW, stop)
+    peak_time, peak_value = measure.envelope(time, diff)
+    early = measure.final_amplitude(peak_time, peak_value, stop - WINDOW + ENDS, ENDS)
+    late = measure.final_amplitude(peak_time, peak_value, stop, ENDS)
+    return frequency, 100 * abs(late - early) / early
 
 
 def pushing_ppm(frequencies):
@@ -32,13 +39,16 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
-        frequencies = {name: run_frequency(Path(args.folder) / f"pushing_{name}.txt") for name in SUPPLIES}
-        push = pushing_ppm(frequencies)
+        runs = {name: read_run(Path(args.folder) / f"pushing_{name}.txt") for name in SUPPLIES}
+        push = pushing_ppm({name: run[0] for name, run in runs.items()})
     except measure.MeasureError as error:
         print(f"pushing_post: {error}", file=sys.stderr)
         return 1
-    for name, value in frequencies.items():
-        print(f"frequency_{name}_ghz = {value / 1e9:.7f}")
+    for name, (frequency, _) in runs.items():
+        print(f"frequency_{name}_ghz = {frequency / 1e9:.7f}")
+    for name, (_, change) in runs.items():
+        print(f"amplitude_change_{name}_pct = {change:.4g}")
+    print(f"amplitude_change_pct = {max(change for _, change in runs.values()):.4g}")
     print(f"pushing_ppm = {push:.4g}")
     return 0
 
