@@ -267,7 +267,8 @@ below.
        and pushing benches start at the enabled operating point and seed
        1 ns in (34 to 47 CPU-s a duty run, against 65), det_trip ends at
        0.7 us, the model bench halts its wakes at 1.8 us, and pytest and
-       the three sign-off runs go side by side.
+       the three sign-off runs go side by side. Runs 9 and 10 of the same
+       work took 27.5 and 30.8 min, so the aim is still open.
      - Records ``extracted_wake_time`` and ``ci_time`` in ``doc/runs/``.
 
 The fourth buffer cut, the detector's enable change, the drawn core and

@@ -462,7 +462,8 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        34 s on average over the mismatch runs after). det_trip ends at 0.7 us, above any passing trip (64 to 42 s).
        The model bench halts its wakes at 1.8 us. pytest and the three
        sign-off runs go side by side: 27.5 min and 174.7 CPU-min (run
-       record ci_time, run 9).
+       record ci_time, run 9). The same work took 30.8 min and
+       197.9 CPU-min in run 10, so the aims stay open (ci_wall_time).
    * - The model bench's slow transistor wake stopped with 'timestep too
        small' at 1.8 us (run record model_agreement at commits e3c91b5 and
        8ced78c)

@@ -77,7 +77,9 @@ project's own rows.
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
 The last line of each of the three `signoff run`s in run 9 is SIGNOFF PASS,
 with the four planted faults caught. The whole run took 27.5 min wall and
-174.7 CPU-min on 8 cores. signoff/pending, which CI prints, still holds two
+174.7 CPU-min on 8 cores, and run 10 (commit 657614e) gave the same
+figures in 30.8 min and 197.9 CPU-min, so the 30 min and 180 CPU-min aims
+are not yet met with margin (ci_wall_time in signoff/pending). signoff/pending, which CI prints, still holds two
 review records that miss their aim and the findings of the design review
 of the landed design that are not built yet: the supply current on a
 settled oscillator (0.7706 mA in a settled typical wake, above the 0.75 mA
@@ -85,8 +87,9 @@ limit, while the supply bench reads 0.743 mA early), the core's margin
 with the real detector and buffer on the pads (about 1.42 at fast), the
 standby margin, mismatch at the passive crossings, five deck measurements
 without a known-answer test, and the layout rule script's ties. The
-standby current at fast (99.0 nA), the supply current at typ (0.743 mA)
-and the CPU time (174.7 of 180 CPU-min) sit within 10 % of their limits.
+standby current at fast (99.0 nA) and the supply current at typ (0.743 mA)
+sit within 10 % of their limits. The pushing bench's envelope still moves by
+up to 2.1 % across its read window (pushing_settling).
 
 ## Use
 
