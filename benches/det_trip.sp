@@ -21,7 +21,7 @@ Cwvt   VT     0      5f
 * Common mode starts at VDD and falls 0.5 V from 5 ns to 35 ns, as the core's
 * does at enable. The source amplitude ramps by 1.0 V differential per 1.1 us,
 * and the 1 kohm source resistors take a little of it, so the envelope is
-* measured at the pins. The run stops at 0.7 us and 0.64 V, above any trip
+* measured at the pins. The run stops at 0.6 us and 0.55 V, above any trip
 * that the threshold rows pass, so a later trip prints no trip_mv.
 .param fosc  = 2.53e9
 .param aend  = 1.0
@@ -48,7 +48,7 @@ Cdet   DET    0      5f
 .control
 set num_threads=1
 save v(xp) v(xn) v(det) v(vdd) i(vsup)
-tran 10p 0.7u 0 10p
+tran 10p 0.6u 0 10p
 
 let vhalf = v(vdd)[0]/2
 let vdiff = v(xp) - v(xn)

@@ -21,8 +21,11 @@ Vhalf   half  0     {vdd/2}
 Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=0.3m tseed={ten}
 Xseq    clk en det boost det_en ready timeout vdd bench_seq
 
+* The run ends 1.3 us after the latest release of the corners (0.91 us at
+* slow). The envelope has then settled to about 0.1 % of its level 200 ns
+* earlier, which wake_post prints as amplitude_change_pct.
 .option method=trap
-.tran 1p 2.52u 0 4p
+.tran 1p 2.2u 0 4p
 
 * Detector sinks are read while DET_EN is high with the core boosted. The
 * window opens 100 ns after DET_EN rises, because the sinks start before the

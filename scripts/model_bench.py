@@ -34,7 +34,7 @@ OFF_WINDOW = (2e-9, 20e-9)
 NOMINAL_SMALL = (60e-9, 79e-9)
 BOOST_SMALL = (200e-9, 219e-9)
 NOMINAL_STEPS = 79e-9
-BOOST_STEPS = 219e-9
+BOOST_STEPS = 20e-9
 
 # The agreement wakes stop at 1.8 us, not at the wake bench's 2.52 us, for
 # 70 % of the run time. The envelope has then relaxed for about seven
@@ -43,6 +43,9 @@ BOOST_STEPS = 219e-9
 # that reads the time in us, because ending it on a time breakpoint (a .tran
 # stop or 'stop when time') failed at slow with a last step of 5e-24 s.
 AGREEMENT_STOP_US = 1.8
+
+# Niceness of the fit decks
+FIT_NICE = 10
 
 # The limiting settles within a period or two, so the envelope lag stands at
 # the floor that keeps the rectified ripple down to about 2 %.
@@ -99,13 +102,13 @@ def stop_at(path, stop_us):
     path.write_text(text)
 
 
-def ngspice(path, env=None, timeout=3600):
-    """Run one deck in its folder and return its log."""
+def ngspice(path, env=None, timeout=3600, nice=0):
+    """Run one deck in its folder, niced by nice, and return its log."""
     log = path.with_suffix(".log")
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
-                                    stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+            result = subprocess.run(["nice", "-n", str(nice), "ngspice", "-b", path.name], cwd=path.parent,
+                                    env=env, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{path.name} ran past {timeout} s")
     text = log.read_text(errors="replace")
@@ -137,17 +140,21 @@ def read_columns(path, count):
 # Block runs and fit
 # ----------------------------------------------------------------------------
 
-def block_runs(folder, header, workers):
-    """Admittance, two conductance transients and the detector ramps."""
-    names = ["fit_boost", "fit_nominal", "det_ramp", "fit_ac"]
+def block_runs(folder, header, workers, detector=True):
+    """Admittance, three conductance transients and, where asked, the detector ramps.
+
+    The decks run at a lower priority, so that a transistor wake beside them
+    keeps its core.
+    """
+    names = ["fit_enable", "fit_nominal", "fit_boost", "fit_ac"] + (["det_ramp"] if detector else [])
     decks = {name: compose(DECKS / f"{name}.sp", folder, name, header) for name in names}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = dict(zip(names, pool.map(lambda name: ngspice(decks[name]), names)))
+        logs = dict(zip(names, pool.map(lambda name: ngspice(decks[name], nice=FIT_NICE), names)))
     ac = printed(logs["fit_ac"], ["nominal_g", "nominal_b", "boost_g", "boost_b"])
-    det = printed(logs["det_ramp"], ["trip_slow_mv", "trip_fast_mv"])
-    nominal = read_columns(Path(folder) / "fit_nominal.txt", 3)
-    boost = read_columns(Path(folder) / "fit_boost.txt", 3)
-    return ac, det, nominal, boost
+    det = printed(logs["det_ramp"], ["trip_slow_mv", "trip_fast_mv"]) if detector else None
+    nominal, boost, enable = (read_columns(Path(folder) / f"{name}.txt", 3)
+                              for name in ("fit_nominal", "fit_boost", "fit_enable"))
+    return ac, det, nominal, boost, enable
 
 
 def conductance_periods(run, start, stop):
@@ -186,13 +193,17 @@ def error_pct(model_us, transistor_us):
     return 100 * abs(model_us - transistor_us) / transistor_us
 
 
-def fit_corner(ac, det, nominal, boost):
-    """Model cards and printed figures from the block runs at one corner."""
+def fit_corner(ac, det, nominal, boost, enable):
+    """Model cards and printed figures from the block runs at one corner.
+
+    det, the detector's trip levels, may be None, and then the detector is
+    left out of the figures and its card is None.
+    """
     figures, cards = {}, {}
 
     # small-signal conductance before the steps
     _, nominal_amp, nominal_small = conductance_periods(nominal, *NOMINAL_SMALL)
-    _, boost_amp, boost_small = conductance_periods(boost, *BOOST_SMALL)
+    _, boost_amp, boost_small = conductance_periods(enable, *BOOST_SMALL)
     small = {"nominal": (nominal_amp.mean(), nominal_small.mean()),
              "boost": (boost_amp.mean(), boost_small.mean())}
 
@@ -212,7 +223,7 @@ def fit_corner(ac, det, nominal, boost):
                              for g, limit, shape, loss, _, steps in shape_fits.values()], LAG_FLOOR)
 
     # loss while the core is off, before the enable ramp
-    _, _, off = conductance_periods(boost, *OFF_WINDOW)
+    _, _, off = conductance_periods(enable, *OFF_WINDOW)
     g_off = -off.mean()
     if not g_off > 0:
         raise BenchError("the pads show no loss while the core is off")
@@ -227,11 +238,9 @@ def fit_corner(ac, det, nominal, boost):
         boost_tau = BOOST_LAG_FLOOR
         print("model_bench: no conductance step at the boost release, so the boost lag stands at "
               "its floor", file=sys.stderr)
-    times, _, rising = conductance_periods(boost, ENABLE_EDGE, DET_EN_EDGE)
+    times, _, rising = conductance_periods(enable, ENABLE_EDGE, DET_EN_EDGE)
     enable_tau, enable_width = fit.fit_enable(times, rising, ENABLE_EDGE, small["nominal"][1],
                                               small["boost"][1], boost_tau, g_off)
-
-    trip, latency = detector_levels(det["trip_slow_mv"], det["trip_fast_mv"])
 
     # model cards
     for name in ("nominal", "boost"):
@@ -246,7 +255,10 @@ def fit_corner(ac, det, nominal, boost):
     cards["enable_width"] = enable_width
     cards["boost_tau"] = boost_tau
     cards["limit_tau"] = limit_tau
-    detector = {"trip": 1e-3 * trip, "latency": 1e-9 * latency}
+    detector = None
+    if det is not None:
+        trip, latency = detector_levels(det["trip_slow_mv"], det["trip_fast_mv"])
+        detector = {"trip": 1e-3 * trip, "latency": 1e-9 * latency}
 
     # G in the ratio is the small-signal negative conductance, G less the loss
     g_nominal = shape_fits["nominal"][0] - loss
@@ -269,8 +281,9 @@ def fit_corner(ac, det, nominal, boost):
     figures["enable_width"] = enable_width
     figures["boost_lag_ns"] = 1e9 * boost_tau
     figures["lag_ns"] = 1e9 * limit_tau
-    figures["trip_mv"] = trip
-    figures["latency_ns"] = latency
+    if detector is not None:
+        figures["trip_mv"] = 1e3 * detector["trip"]
+        figures["latency_ns"] = 1e9 * detector["latency"]
     return figures, cards, detector
 
 
@@ -279,20 +292,30 @@ def fit_corner(ac, det, nominal, boost):
 # ----------------------------------------------------------------------------
 
 def model_cards(cards, detector, vdd):
-    """The .model lines of the amplifier and the detector."""
-    amplifier = " ".join(f"{name}={value:.6g}" for name, value in cards.items())
-    det = " ".join(f"{name}={value:.6g}" for name, value in detector.items())
+    """The .model lines of the amplifier and, where fitted, the detector."""
     half = f"logic_half={vdd / 2:.6g}"
-    return [f".model amplifier bawosc_amp {amplifier} {half}",
-            f".model detector bawosc_det {det} {half}"]
-
-
-def read_cards(path):
-    """The .model lines that a fit wrote."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".model ")]
-    if [line.split()[1] for line in lines] != ["amplifier", "detector"]:
-        raise BenchError(f"{path} does not hold the amplifier and detector cards")
+    amplifier = " ".join(f"{name}={value:.6g}" for name, value in cards.items())
+    lines = [f".model amplifier bawosc_amp {amplifier} {half}"]
+    if detector is not None:
+        det = " ".join(f"{name}={value:.6g}" for name, value in detector.items())
+        lines.append(f".model detector bawosc_det {det} {half}")
     return lines
+
+
+def read_cards(path, names=("amplifier", "detector")):
+    """The .model lines that a fit wrote, which must be exactly those of names."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".model ")]
+    if [line.split()[1] for line in lines] != list(names):
+        raise BenchError(f"{path} does not hold exactly the cards {', '.join(names)}")
+    return lines
+
+
+def detector_card(folder, header, vdd, env=None):
+    """The detector's .model line from its two ramps on the netlist of header."""
+    log = ngspice(compose(DECKS / "det_ramp.sp", folder, "det_ramp", header), env=env)
+    det = printed(log, ["trip_slow_mv", "trip_fast_mv"])
+    trip, latency = detector_levels(det["trip_slow_mv"], det["trip_fast_mv"])
+    return f".model detector bawosc_det trip={1e-3 * trip:.6g} latency={1e-9 * latency:.6g} logic_half={vdd / 2:.6g}"
 
 
 def model_wake(folder, cards, vdd, temp, vseed=0.3e-3, iseed=0.0, name="model_wake", stop_us=None):
@@ -372,10 +395,10 @@ def signoff_header():
         raise BenchError(f"{missing} is not set; run through signoff") from None
 
 
-def fit_mode(folder, header, workers, vdd):
+def fit_mode(folder, header, workers, vdd, detector=True):
     """Block runs and fit; the cards are also left in the run folder."""
-    ac, det, nominal, boost = block_runs(folder, header, workers)
-    figures, cards, detector = fit_corner(ac, det, nominal, boost)
+    ac, det, nominal, boost, enable = block_runs(folder, header, workers, detector)
+    figures, cards, detector = fit_corner(ac, det, nominal, boost, enable)
     lines = model_cards(cards, detector, vdd)
     (Path(folder) / "model_cards.spice").write_text("\n".join(lines) + "\n")
     return figures, lines
@@ -406,7 +429,9 @@ def main():
             figures["amplitude_transistor_mv"] = wake["amplitude_mv"]
             figures["error_pct"] = error_pct(model["startup_us"], wake["startup_us"])
         else:
-            fitted, cards = fit_mode(folder, header, args.workers, vdd)
+            # The fit alone leaves the detector out, since its rows judge
+            # the amplifier and its ramps would only add run time.
+            fitted, cards = fit_mode(folder, header, args.workers, vdd, detector=args.mode == "wake")
             figures.update(fitted)
             if args.mode == "wake":
                 model = model_wake(folder, cards, vdd, temp)

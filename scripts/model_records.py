@@ -188,8 +188,14 @@ def run_fit():
     figures, failures = fit_figures(text, returncode)
     cards = []
     if not failures:
+        # The fit bench leaves the detector out, so its ramps run here on
+        # the same header and netlist.
+        run = folder / "spec" / "model_fit" / CORNER
+        header = [f".include {run / 'header.spice'}", f".include {run / 'cells.spice'}"]
         try:
-            cards = model_bench.read_cards(folder / "spec" / "model_fit" / CORNER / "model_cards.spice")
+            cards = model_bench.read_cards(run / "model_cards.spice", names=("amplifier",))
+            init = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "spice"))
+            cards.append(model_bench.detector_card(run, header, VDD, env=init))
         except (model_bench.BenchError, OSError) as error:
             failures.append(str(error))
     return {"command": " ".join(command), "minutes": (time.time() - started) / 60, "figures": figures,

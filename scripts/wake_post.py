@@ -14,6 +14,10 @@ import bawosc_measure as measure  # noqa: E402
 
 FINAL_WINDOW = 100e-9
 
+# The settling compares the final window with the same window this much
+# earlier.
+SETTLING_GAP = 200e-9
+
 # XP-XN, CLK, BOOST, TIMEOUT and EN, then the supply power where the deck
 # writes it (the records' own wake decks do not)
 WAVES = 5
@@ -57,6 +61,8 @@ def wake_figures(path, vdd):
     peak_time, peak_value = measure.envelope(time, diff)
     final = measure.final_amplitude(peak_time, peak_value, stop, FINAL_WINDOW)
     figures["amplitude_mv"] = 1e3 * final
+    earlier = measure.final_amplitude(peak_time, peak_value, stop - SETTLING_GAP, FINAL_WINDOW)
+    figures["amplitude_change_pct"] = 100 * abs(final - earlier) / final
 
     edge_clock = measure.crossings(time, clock, half, "rise")
     if (edge_clock > stop - FINAL_WINDOW).sum() >= 3:

@@ -255,20 +255,21 @@ KNOWN = {"g_nominal": 1.62e-3, "limit_nominal": 0.5e-3, "shape_nominal": 2.0,
          "loss": 1.02e-3, "c": 45e-15, "g_off": 0.24e-3, "enable_tau": 137e-9,
          "enable_width": 0.1, "boost_tau": 1.7e-9, "limit_tau": 1e-9}
 
-# drive levels of fit_nominal.sp and fit_boost.sp (time s, peak V)
+# drive levels of fit_nominal.sp, fit_boost.sp and fit_enable.sp (time s, peak V)
 NOMINAL_LEVEL = ([0, 80e-9, 80.1e-9, 95e-9, 95.1e-9, 110e-9, 110.1e-9, 125e-9, 125.1e-9,
                   140e-9, 140.1e-9, 155e-9, 155.1e-9, 170e-9],
                  [0.02, 0.02, 0.1, 0.1, 0.25, 0.25, 0.4, 0.4, 0.55, 0.55, 0.7, 0.7, 0.9, 0.9])
-BOOST_LEVEL = ([0, 220e-9, 220.1e-9, 235e-9, 235.1e-9, 250e-9, 250.1e-9, 265e-9, 265.1e-9,
-                280e-9, 280.1e-9, 295e-9, 295.1e-9, 310e-9],
+BOOST_LEVEL = ([0, 20e-9, 20.1e-9, 35e-9, 35.1e-9, 50e-9, 50.1e-9, 65e-9, 65.1e-9,
+                80e-9, 80.1e-9, 95e-9, 95.1e-9, 110e-9],
                [0.02, 0.02, 0.15, 0.15, 0.35, 0.35, 0.55, 0.55, 0.75, 0.75, 0.95, 0.95, 1.15, 1.15])
+ENABLE_LEVEL = ([0, 220e-9], [0.02, 0.02])
 
 
 def synthetic_run(level_pwl, known, enable_edge=None, release_edge=None, step=2e-12):
     """(time, (voltage, current, level)) of the model's current under the drive.
 
     With enable_edge, EN and BOOST rise there; with release_edge, the core
-    starts boosted and BOOST falls there.
+    starts boosted and BOOST falls there (never, where it is infinite).
     """
     time = np.arange(0, level_pwl[0][-1] + step / 2, step)
     level = np.interp(time, *level_pwl)
@@ -302,8 +303,9 @@ def synthetic_corner(known):
         ac[f"{name}_b"] = fit.OMEGA * known["c"]
     det = {"trip_slow_mv": 386.0 + 1.0 * 18.0, "trip_fast_mv": 386.0 + 10.0 * 18.0}
     nominal = synthetic_run(NOMINAL_LEVEL, known, release_edge=model_bench.RELEASE_EDGE)
-    boost = synthetic_run(BOOST_LEVEL, known, enable_edge=model_bench.ENABLE_EDGE)
-    return ac, det, nominal, boost
+    boost = synthetic_run(BOOST_LEVEL, known, release_edge=math.inf)
+    enable = synthetic_run(ENABLE_LEVEL, known, enable_edge=model_bench.ENABLE_EDGE)
+    return ac, det, nominal, boost, enable
 
 
 def test_corner_fit_recovers_a_known_model():
@@ -336,15 +338,46 @@ def test_corner_fit_reads_a_boost_that_does_nothing():
 
 
 def test_corner_fit_refuses_a_short_or_garbled_run():
-    ac, det, nominal, boost = synthetic_corner(KNOWN)
+    ac, det, nominal, boost, enable = synthetic_corner(KNOWN)
     time, (voltage, current, level) = nominal
     keep = time < 100e-9
     with pytest.raises((model_bench.BenchError, fit.FitError)):
-        model_bench.fit_corner(ac, det, (time[keep], (voltage[keep], current[keep], level[keep])), boost)
+        model_bench.fit_corner(ac, det, (time[keep], (voltage[keep], current[keep], level[keep])), boost, enable)
     flat = np.full_like(level, 0.02)
     with pytest.raises((model_bench.BenchError, fit.FitError)):
-        model_bench.fit_corner(ac, det, (time, (voltage, current, flat)), boost)
+        model_bench.fit_corner(ac, det, (time, (voltage, current, flat)), boost, enable)
     garbled = current.copy()
     garbled[np.searchsorted(time, 150e-9)] = np.nan
     with pytest.raises(fit.FitError, match="not a number"):
-        model_bench.fit_corner(ac, det, (time, (voltage, garbled, level)), boost)
+        model_bench.fit_corner(ac, det, (time, (voltage, garbled, level)), boost, enable)
+
+
+def test_fit_without_detector_leaves_its_card_out(tmp_path):
+    ac, _, nominal, boost, enable = synthetic_corner(KNOWN)
+    figures, cards, detector = model_bench.fit_corner(ac, None, nominal, boost, enable)
+    with_detector, _, _ = model_bench.fit_corner(*synthetic_corner(KNOWN))
+    assert detector is None and "trip_mv" not in figures and "latency_ns" not in figures
+    assert figures["g_boost_ratio"] == with_detector["g_boost_ratio"]
+    lines = model_bench.model_cards(cards, detector, 1.2)
+    assert [line.split()[1] for line in lines] == ["amplifier"]
+    path = tmp_path / "model_cards.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert model_bench.read_cards(path, names=("amplifier",)) == lines
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_cards(path)
+
+
+def test_cards_name_the_detector_after_the_amplifier(tmp_path):
+    lines = model_bench.model_cards({"g_nominal": 1e-3}, {"trip": 0.386, "latency": 18e-9}, 1.2)
+    path = tmp_path / "model_cards.spice"
+    path.write_text("\n".join(reversed(lines)) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_cards(path)
+    path.write_text("\n".join(lines) + "\n")
+    assert "trip=0.386 latency=1.8e-08" in model_bench.read_cards(path)[1]
+
+
+def test_corner_fit_refuses_the_enable_and_boost_runs_swapped():
+    ac, det, nominal, boost, enable = synthetic_corner(KNOWN)
+    with pytest.raises((model_bench.BenchError, fit.FitError)):
+        model_bench.fit_corner(ac, det, nominal, enable, boost)

@@ -20,10 +20,11 @@ VDD = 1.2
 
 
 def record(path, release=0.8e-6, timeout=False, final=0.5, tau=100e-9, enable=20e-9, freq=F0,
-           power=1e-3, supply=True):
+           power=1e-3, supply=True, drift=0.0):
     time = np.arange(0.0, 2.52e-6, 4e-12)
     since = np.clip(time - enable, 0, None)
     amplitude = final * (1 - np.exp(-since / tau))
+    amplitude *= 1 + drift * np.clip(time - 1e-6, 0, None) / 1e-6
     diff = amplitude * np.sin(2 * math.pi * freq * time)
     clock = np.where(np.sin(2 * math.pi * freq * time) > 0, VDD, 0.0)
     en = np.where(time > enable, VDD, 0.0)
@@ -50,6 +51,19 @@ def test_known_wake(tmp_path):
     # 1 mW from the enable edge to the start-up
     assert figures["energy_nj"] == pytest.approx(1e-3 * 1e9 * figures["startup_us"] * 1e-6, rel=1e-4)
     assert figures["energy_nj"] == pytest.approx(0.8, rel=0.01)
+
+
+@pytest.mark.parametrize("drift", [0.05, -0.05, 0.1], ids=["rising", "falling", "twice"])
+def test_settling_reads_the_drift_over_the_last_200_ns(tmp_path, drift):
+    figures, _ = wake_post.wake_figures(record(tmp_path / "w.txt", drift=drift), VDD)
+    # window means at 2.47 and 2.27 us, 1 us after the drift starts
+    final, earlier = 1 + drift * 1.47, 1 + drift * 1.27
+    assert figures["amplitude_change_pct"] == pytest.approx(100 * abs(final - earlier) / final, rel=0.02)
+
+
+def test_settled_wake_reads_no_change(tmp_path):
+    figures, _ = wake_post.wake_figures(record(tmp_path / "w.txt"), VDD)
+    assert figures["amplitude_change_pct"] < 0.01
 
 
 def test_early_release_takes_band_entry(tmp_path):

@@ -1,7 +1,7 @@
-model_fit boost: conductance from the enable edge, then against amplitude
+model_fit boost: boosted conductance against amplitude
 
 * ----------------------------------------------------------------------------
-* fit_boost.sp: enable edge and boosted amplitude steps
+* fit_boost.sp: boosted amplitude steps from the enabled operating point
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/bawosc_top.spice
@@ -10,15 +10,15 @@ model_fit boost: conductance from the enable edge, then against amplitude
 .param fosc = 2.53e9
 
 * supply and controls
-* EN and BOOST rise together, and DET_EN follows after the sequencer's
-* blanking, as in the wake.
+* EN, BOOST and DET_EN are high from the start, so the steps begin at the
+* boosted operating point with the detector armed, as late in a wake.
 Vsup    vsup   0      {vdd}
 Rsup    vsup   vdd    0.5
-Venable en0    0      pwl(0 0 5n 0 5.1n {vdd})
+Venable en0    0      {vdd}
 Ren     en0    en     1k
-Vboost  boost0 0      pwl(0 0 5n 0 5.1n {vdd})
+Vboost  boost0 0      {vdd}
 Rboost  boost0 boost  1k
-Vdeten  deten0 0      pwl(0 0 190n 0 190.1n {vdd})
+Vdeten  deten0 0      {vdd}
 Rdeten  deten0 det_en 1k
 
 * circuit and its loads
@@ -28,17 +28,16 @@ Cclk    clkp   0      20f
 Cclkb   clkn   0      20f
 Cdet    det    0      2f
 
-* differential drive, 20 mV through the bias start-up, then six steps of
-* 15 ns
-Vlevel  level  0      pwl(0 0.02 220n 0.02 220.1n 0.15 235n 0.15 235.1n 0.35
-+                         250n 0.35 250.1n 0.55 265n 0.55 265.1n 0.75
-+                         280n 0.75 280.1n 0.95 295n 0.95 295.1n 1.15)
+* differential drive, 20 mV for 20 ns, then six steps of 15 ns
+Vlevel  level  0      pwl(0 0.02 20n 0.02 20.1n 0.15 35n 0.15 35.1n 0.35
++                         50n 0.35 50.1n 0.55 65n 0.55 65.1n 0.75
++                         80n 0.75 80.1n 0.95 95n 0.95 95.1n 1.15)
 Bdrive  drive  xn     V = v(level)*sin(6.283185307*{fosc}*time)
 Rdrive  drive  sense  10
 Vsense  sense  xp     0
 
 .option method=trap
-.tran 1p 310n 0 4p
+.tran 1p 110n 0 4p
 
 .control
 set num_threads=1
