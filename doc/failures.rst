@@ -309,6 +309,22 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - Each crossing is a corner of the crossings configuration, and the
        duty bench there takes its seed from a settled run at the same
        crossing.
+   * - The pushing bench's envelope moved by up to 2.07 % across its
+       100 ns read window, and the duty bench read CLK at slow with 383 mV
+       on the pads against 398 mV settled
+     - The settled bench extrapolated the settled amplitude from two
+       windows 25 ns apart, taking the envelope to relax with the
+       resonator's 2 Lm/Rm of 129 ns. The envelope of the limited
+       oscillator relaxes several times more slowly, so every seed sat
+       3 to 4 % below its settled amplitude (465 mV read at typ after the
+       seed, against 481.7 mV in a wake).
+     - The settled seed is now the seed whose envelope does not drift
+       across the duty bench's read windows, found by ``make seeds`` from
+       trial seeds of 8 and 12 V and two interpolation steps. The table's
+       seeds drift by at most 0.007 %, and their amplitudes lie within
+       0.1 % of the wakes' (398.25, 481.61 and 420.43 mV). At typ the
+       pushing envelope then moves by at most 0.017 % and the duty
+       bench's by 0.007 %, and the pushing_settling row holds it at 1 %.
    * - With CLKB missing, the duty bench still printed a swing of 100 %
      - An ngspice ``let`` whose right side names a missing vector fails and
        keeps the variable's old value. The swing block's count of found

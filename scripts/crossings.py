@@ -106,18 +106,18 @@ def command_for(crossing, bench, index, at=None):
     return command
 
 
-def settled_seed(text, returncode):
-    """The seed that a settled run printed, in volts."""
-    if returncode != 0:
-        raise CrossingError(f"signoff sim exited with {returncode}")
+def settled_seed(crossing, index, run=None):
+    """The seed of no envelope drift at the crossing (V), and the commands that found it."""
+    name, corner = crossing[:2]
+    if run is None:
+        def run(cases, seeds_by_case, step):
+            return seeds.simulate(cases, seeds_by_case, step, config=CONFIG,
+                                  out=f"build/signoff/crossings/{index:02d}_{name}_{SETTLED}")
     try:
-        found = seeds.parse_settled(text)
+        result, commands = seeds.search([(corner, None)], run)
     except seeds.SeedError as error:
         raise CrossingError(str(error)) from None
-    if len(found) != 1:
-        raise CrossingError(f"{len(found)} settled runs printed a seed, not one")
-    seed, _ = found.popitem()[1]
-    return seed
+    return result[(corner, None)][0], commands
 
 
 def run_one(job):
@@ -125,12 +125,10 @@ def run_one(job):
     started = time.time()
     commands, output, at = [], "", None
     if bench in SEEDED:
-        command = command_for(crossing, SETTLED, index)
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        commands.append(command)
-        output += result.stdout + result.stderr
         try:
-            at = f"{SEEDED[bench]}={settled_seed(result.stdout + result.stderr, result.returncode):.5g}"
+            seed, found_by = settled_seed(crossing, index)
+            commands += [command.split() for command in found_by]
+            at = f"{SEEDED[bench]}={seed:.5g}"
         except CrossingError as error:
             return {"crossing": crossing, "block": block, "bench": bench, "commands": commands,
                     "output": output, "figures": {}, "rows": {},

@@ -74,20 +74,27 @@ def test_the_duty_seed_is_passed_with_at():
 # Seed from a settled run
 # ----------------------------------------------------------------------------
 
-SETTLED = "settled fast_wcs: second=0.93, third=0.94, envelope_tau_ns=128.77, settled_amplitude_mv=520.3, seed_v=10.983\n"
+def fake_settled(settled, slope=0.6, printed=None):
+    """A run function whose envelope drifts by slope % a volt below the settled seed."""
+    def run(cases, seeds_by_case, step):
+        lines = []
+        for corner, _ in cases:
+            for seed in seeds_by_case[(corner, None)]:
+                drift = slope * (settled - seed) if printed is None else printed
+                lines.append(f"settled {corner} seed_try={seed:.6g}: amplitude_mv={40 * seed:.5g}, drift_pct={drift:.5g}")
+        return "\n".join(lines), [f"signoff sim settled {step}"]
+    return run
 
 
-def test_seed_of_a_settled_run():
-    assert crossings.settled_seed(SETTLED, 0) == pytest.approx(10.983)
+def test_seed_of_no_drift_at_a_crossing():
+    seed, commands = crossings.settled_seed(crossings.CROSSINGS[5], 0, run=fake_settled(10.983))
+    assert seed == pytest.approx(10.983, abs=1e-3)
+    assert commands == ["signoff sim settled trial", "signoff sim settled first", "signoff sim settled second"]
 
 
-@pytest.mark.parametrize("text, returncode", [
-    (SETTLED, 1),
-    (SETTLED.replace("seed_v=10.983", "seed_v=1O.983"), 0),
-    (SETTLED.replace(", seed_v=10.983", ""), 0),
-    (SETTLED.replace("seed_v=10.983", "seed_v=-3.2"), 0),
-    ("", 0),
-])
-def test_a_bad_settled_run_gives_no_seed(text, returncode):
+@pytest.mark.parametrize("run", [fake_settled(13.5), fake_settled(10.983, printed=0.5),
+                                 fake_settled(10.983, slope=-0.6)],
+                         ids=["outside the trials", "never settles", "wrong slope"])
+def test_a_crossing_without_a_seed_fails(run):
     with pytest.raises(crossings.CrossingError):
-        crossings.settled_seed(text, returncode)
+        crossings.settled_seed(crossings.CROSSINGS[5], 0, run=run)

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,18 +44,24 @@ def run(tmp_path, deck, signals, params="", drop=None):
 # settled.sp
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("step", [0.1, -0.1])
-def test_settled_amplitude_and_seed(tmp_path, step):
-    # growing and decaying envelopes both settle at 235 mV, seed 20 x 0.235 V
-    figures = run(tmp_path, "settled.sp", "settled_signals.spice", f".param step={step}")
-    assert figures["envelope_tau_ns"] == pytest.approx(128.77, rel=1e-3)
-    assert figures["settled_amplitude_mv"] == pytest.approx(235.0, rel=5e-3)
-    assert figures["seed_v"] == pytest.approx(4.7, rel=5e-3)
+def window_pp(level, rate, start, stop, freq=2.53e9):
+    time = np.linspace(start, stop, 200001)
+    wave = (level + rate * time) * np.sin(2 * np.pi * freq * time)
+    return wave.max() - wave.min()
 
 
-def test_settled_without_its_resistor_prints_no_seed(tmp_path):
-    figures = run(tmp_path, "settled.sp", "settled_signals.spice", drop="Rm ")
-    assert "seed_v" not in figures and "settled_amplitude_mv" not in figures
+@pytest.mark.parametrize("level, rate", [(0.4, 2e6), (0.7, -2e6), (0.4, 4e6)], ids=["growing", "decaying", "twice"])
+def test_settled_amplitude_and_drift(tmp_path, level, rate):
+    figures = run(tmp_path, "settled.sp", "settled_signals.spice", f".param level={level} rate={rate}")
+    early, late = window_pp(level, rate, 61e-9, 66e-9), window_pp(level, rate, 76e-9, 81e-9)
+    assert figures["amplitude_mv"] == pytest.approx(500 * late, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(100 * (late - early) / late, abs=0.05)
+    assert (figures["drift_pct"] > 0) == (rate > 0)
+
+
+def test_settled_without_its_signal_prints_no_drift(tmp_path):
+    figures = run(tmp_path, "settled.sp", "settled_signals.spice", drop="Bdiff ")
+    assert "drift_pct" not in figures and "amplitude_mv" not in figures
 
 
 # ----------------------------------------------------------------------------

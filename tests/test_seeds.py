@@ -40,14 +40,41 @@ def choose(expression, vdd):
 # Known answers
 # ----------------------------------------------------------------------------
 
-def test_seeds_from_the_printed_runs():
+def test_runs_read_by_corner_supply_and_seed():
     found = seeds.parse_settled(OUTPUT)
-    assert found[("slow", None)] == (8.5207, 406.38)
-    assert found[("typ", 1.32)] == (10.469, 500.64)
-    by_corner, typical = seeds.tables(found, seeds.corner_supplies(CORNERS))
-    assert by_corner[1.32][1] == 8.5509
-    assert typical[1.32][1] == 10.469
-    assert typical[1.2][1] == by_corner[1.2][1] == 9.9227
+    assert len(found) == 10
+    assert found[("typ", 1.08, 8.0)] == (1.1911, 390.99)
+    assert found[("slow", None, 12.0)] == (-1.436, 480.16)
+    assert seeds.run_at(found, ("typ", 1.32), 12.0) == (-0.29903, 518.35)
+
+
+def test_zero_drift_between_two_trials():
+    # 8 + 4 * 1.1911 / (1.1911 + 1.604)
+    assert seeds.zero_drift({8.0: 1.1911, 12.0: -1.604}) == pytest.approx(9.7045, abs=1e-4)
+    assert seeds.zero_drift({12.0: -1.604, 8.0: 1.1911}) == pytest.approx(9.7045, abs=1e-4)
+
+
+def test_zero_drift_takes_the_closest_bracket():
+    # the closest pair gives 9.875; the outer trials alone would give 10.667
+    points = {8.0: 2.0, 12.0: -1.0, 9.5: 0.3, 10.0: -0.1}
+    assert seeds.zero_drift(points) == pytest.approx(9.875)
+
+
+@pytest.mark.parametrize("points", [{8.0: 0.5, 12.0: 0.1}, {8.0: -0.5, 12.0: -0.9}, {8.0: -1.0, 12.0: 1.0}, {}],
+                         ids=["both rising", "both falling", "wrong slope", "none"])
+def test_zero_drift_refuses_an_unbracketed_seed(points):
+    with pytest.raises(seeds.SeedError):
+        seeds.zero_drift(points)
+
+
+def test_tables_by_supply():
+    result = {("typ", None): (10.6, 481.0, 0.01), ("slow", None): (8.7, 398.0, -0.02),
+              ("fast", None): (9.3, 420.0, 0.03), ("typ", 1.08): (9.7, 431.0, 0.0),
+              ("typ", 1.32): (11.3, 515.0, 0.02)}
+    by_corner, typical = seeds.tables(result, seeds.corner_supplies(CORNERS))
+    assert by_corner[1.32] == ("fast", 9.3, 420.0, 0.03)
+    assert typical[1.32] == ("typ at 1.32 V", 11.3, 515.0, 0.02)
+    assert typical[1.2] == by_corner[1.2] == ("typ", 10.6, 481.0, 0.01)
 
 
 @pytest.mark.parametrize("vdd, seed", [(1.08, 7.0), (1.2, 9.0), (1.32, 11.0)])
@@ -72,25 +99,40 @@ def without(prefix):
     return "\n".join(line for line in OUTPUT.splitlines() if not line.startswith(prefix))
 
 
-@pytest.mark.parametrize("prefix", ["settled slow:", "settled typ vdd=1.32:", "settled typ:"])
-def test_a_missing_run_fails(prefix):
+@pytest.mark.parametrize("prefix, case, seed", [("settled slow seed_try=8.0:", ("slow", None), 8.0),
+                                                ("settled typ seed_try=12.0 vdd=1.32:", ("typ", 1.32), 12.0),
+                                                ("settled typ seed_try=8.0:", ("typ", None), 8.0)])
+def test_a_missing_run_fails(prefix, case, seed):
+    found = seeds.parse_settled(without(prefix))
     with pytest.raises(seeds.SeedError):
-        seeds.tables(seeds.parse_settled(without(prefix)), seeds.corner_supplies(CORNERS))
+        seeds.run_at(found, case, seed)
+
+
+def test_a_missing_case_fails():
+    result = {("typ", None): (10.6, 481.0, 0.01), ("slow", None): (8.7, 398.0, -0.02),
+              ("fast", None): (9.3, 420.0, 0.03), ("typ", 1.08): (9.7, 431.0, 0.0)}
+    with pytest.raises(seeds.SeedError):
+        seeds.tables(result, seeds.corner_supplies(CORNERS))
 
 
 def test_a_garbled_value_fails():
     with pytest.raises(seeds.SeedError):
-        seeds.parse_settled("settled typ: settled_amplitude_mv=474.4, seed_v=9.9x\n")
+        seeds.parse_settled("settled typ seed_try=8.0: amplitude_mv=474.4, drift_pct=0.1x\n")
+
+
+def test_a_run_without_a_drift_fails():
+    with pytest.raises(seeds.SeedError):
+        seeds.parse_settled("settled typ seed_try=8.0: early=0.92, late=0.93\n")
 
 
 def test_a_run_without_a_seed_fails():
     with pytest.raises(seeds.SeedError):
-        seeds.parse_settled("settled typ: second=0.92, third=0.93\n")
+        seeds.parse_settled("settled typ: amplitude_mv=474.4, drift_pct=0.1\n")
 
 
-def test_an_implausible_seed_fails():
+def test_an_implausible_amplitude_fails():
     with pytest.raises(seeds.SeedError):
-        seeds.parse_settled("settled typ: settled_amplitude_mv=-474.4, seed_v=-9.92\n")
+        seeds.parse_settled("settled typ seed_try=8.0: amplitude_mv=-474.4, drift_pct=0.1\n")
 
 
 def test_two_corners_on_one_supply_fail():
@@ -157,3 +199,35 @@ def test_an_unlisted_input_is_stale(tmp_path):
 def test_a_table_without_inputs_fails():
     with pytest.raises(seeds.SeedError):
         seeds.stale_inputs(".param settled_seed = {9.9}")
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def curved_run(settled):
+    """Runs whose drift bends with the seed, as an oscillator's does."""
+    def run(cases, seeds_by_case, step):
+        lines = []
+        for corner, vdd in cases:
+            for seed in seeds_by_case[(corner, vdd)]:
+                error = settled[(corner, vdd)] - seed
+                at = f"seed_try={seed:.6g}" + ("" if vdd is None else f" vdd={vdd:g}")
+                lines.append(f"settled {corner} {at}: amplitude_mv={45 * seed:.5g}, "
+                             f"drift_pct={0.5 * error + 0.05 * error ** 3:.5g}")
+        return "\n".join(lines), [step]
+    return run
+
+
+def test_search_finds_each_case_its_seed():
+    settled = {("slow", None): 8.88, ("typ", 1.32): 11.28}
+    result, commands = seeds.search(list(settled), run=curved_run(settled))
+    assert commands == ["trial", "first", "second"]
+    for case, seed in settled.items():
+        assert result[case][0] == pytest.approx(seed, abs=0.05)
+        assert abs(result[case][2]) <= seeds.DRIFT_LIMIT_PCT
+
+
+def test_search_refuses_a_seed_outside_the_trials():
+    with pytest.raises(seeds.SeedError):
+        seeds.search([("typ", None)], run=curved_run({("typ", None): 12.5}))
