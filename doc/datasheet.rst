@@ -16,7 +16,7 @@ and raises READY. Two buffers turn the pad voltages into the clocks CLK and
 CLKB.
 
 Every figure in this datasheet comes from one ``.ci/run`` on a clean clone
-at commit 8f8d1e0 (run record ci_time, run 9), unless the text names
+at commit a089da0 (run record ci_time, run 11), unless the text names
 another run. The core and the bias
 are drawn, and the top-level benches simulate merged copies of their
 extracted netlists (``make extracted``). The detector and the buffer are
@@ -84,21 +84,21 @@ slow (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and fast (ff,
 1.32 V, 85 C, best-case resistors and capacitors). Figures marked E come
 from the top level with the extracted core and bias, and figures marked S
 from schematic block benches. The figures of this section were printed by
-one ``.ci/run`` on a clean clone at commit 8f8d1e0 (run record ci_time,
-run 9), except where another run record is named.
+one ``.ci/run`` on a clean clone at commit a089da0 (run record ci_time,
+run 11), except where another run record is named.
 
 ================================  ====  ===========  ===========  ===========  ==========
 Figure                            From  typ          slow         fast         Limit
 ================================  ====  ===========  ===========  ===========  ==========
 Start-up (us)                     E     0.950        1.088        1.141        2.0 max
 Boost release (us)                E     0.768        0.893        0.862
-Amplitude, differential (mV)      E     481.7        398.2        420.4        300 min
+Amplitude, differential (mV)      E     481.7        398.2        420.5        300 min
 Frequency after a wake (GHz)      E     2.52934      2.52926      2.52940      see note
 Supply current, nominal (mA)      E     0.743                                  0.75 max
 Disabled current (nA)             E                               99.0         100 max
-Duty cycle at VDD/2 (%)           E     50.27        49.37        50.95        45 to 55
-Duty cycle, 20 samples (%)        E     49.75-50.55  48.78-49.53  50.67-51.34  45 to 55
-CLK swing, share of VDD (%)       E     102.6        90.3         99.6         80 min
+Duty cycle at VDD/2 (%)           E     50.31        49.31        51.04        45 to 55
+Duty cycle, 20 samples (%)        E     50.10-50.58  48.72-49.46  50.76-51.42  45 to 55
+CLK swing, share of VDD (%)       E     102.7        92.5         99.7         80 min
 Buffer loop phase margin (deg)    E     86.0         80.9         84.8         45 min
 Buffer start-up (ns)              E     66.4         92.4         46.6         100 max
 Detector threshold (mV)           S     401.8        387.0        421.0        340 to 460
@@ -118,15 +118,17 @@ trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
 and bias (run record lm_select, on the layout before the pairs were drawn
 symmetric). Across 1.08 V to 1.32 V at typ the
-frequency moves by 4.1 ppm (limit 200 ppm). The duty and pushing benches
-start at the enabled operating point and seed the resonator 1 ns in at the
-settled amplitude of a short settled run (benches/seeds.spice). At slow the
-duty bench reads CLK with about 383 mV on the pads, 4 % below the 398 mV
-that a wake settles to, while the amplitude rises 0.48 % across its read
-window (duty_settling, limit 1 %). The pushing bench reads its frequency
-over the last 100 ns of each run, across which the envelope still moves by
-up to 2.1 % (at 1.08 V), against the plan's 1 %, and this stays open in
-signoff/pending. Typical wakes on the
+frequency moves by 4.4 ppm (limit 200 ppm). The duty and pushing benches
+start at the enabled operating point and seed the resonator 1 ns in with
+the seed whose envelope does not drift (benches/seeds.spice, made by
+``make seeds``). Those seeds give 398.25, 481.61 and 420.43 mV at slow,
+typ and fast, within 0.1 % of the amplitude that a wake settles to. The
+duty bench's envelope then moves by at most 0.0015 % across its read
+window at the corners and 0.57 % in a mismatch sample (duty_settling, limit
+1 %), and the pushing bench's by at most 0.024 % across its 100 ns window
+(pushing_settling, limit 1 %). The wake bench ends at 2.2 us, and its final
+amplitude differs from the same window 200 ns earlier by at most 0.078 %
+(wake_settling, at fast). Typical wakes on the
 extracted core from seeds of +0.3 mV and -0.3 mV both start up at
 0.959 us (run record r8_seeds at commit 6d3c4c0, before the buffer's fifth cut), so the sign of the seed
 does not matter. Under 20 mismatch samples
@@ -177,7 +179,7 @@ and XN run on Metal4 to the cell edge. On the extracted core a wiring
 capacitance differs from its mirror image by at most 0.027 fF
 (pair_symmetry, limit 0.05 fF), and the differences of one net sum to at
 most 0.078 fF (pair_net_spread, limit 0.1 fF), both from
-signoff/bawosc_core.toml in clean-clone run 9. Under
+signoff/bawosc_core.toml in clean-clone run 11. Under
 the 0.5 V common-mode fall at enable that puts at most about 40 uV on a
 pad, a seventh of the 0.3 mV seed of the start-up row.
 
@@ -214,7 +216,7 @@ below.
 .. image:: img/pushing.png
 
 Both plots are made by scripts/plots.py from the clean-clone run at
-commit 8f8d1e0 (run 9), with the extracted core and bias.
+commit a089da0 (run 11), with the extracted core and bias.
 
 7 Open items
 ============
@@ -238,8 +240,8 @@ signoff/pending lists each with its figure.
   detector threshold at both passive crossings have not been run under
   mismatch. The threshold at the crossings (455.4 and 356.5 mV) leaves the
   340 to 460 mV window once the typical mismatch spread is added.
-- Five deck measurements have no known-answer test, and the layout rule
-  script counts an uncontacted P+ island as a tie.
+- Five deck measurements and the plot script have no known-answer test,
+  and the layout rule script counts an uncontacted P+ island as a tie.
 
 8 Supply and temperature
 ========================
@@ -312,36 +314,39 @@ OpenVAF.
 The model bench (``signoff sim signoff/bawosc.toml model``) fits every
 parameter at its corner from short block runs on the extracted core and
 bias with the detector and buffer as loads, then wakes the model and the
-transistors on the same BVD resonator and sequencer. Both wakes are
-halted at 1.8 us, not at the wake bench's 2.52 us. The table below gives
-the fit and the two start-ups at the three corners (run record
-model_agreement, at commit 3c0c045, ``make record-model-agreement``).
+transistors on the same BVD resonator and sequencer. The block runs are an
+enable edge with the detector armed after the sequencer's blanking, a
+boost release, and amplitude steps at nominal and at boost, the boosted
+steps starting from the boosted operating point with the detector armed.
+Both wakes are halted at 1.8 us, not at the wake bench's 2.2 us. The table
+below gives the fit and the two start-ups at the three corners (run record
+model_agreement, at commit f00de00, ``make record-model-agreement``).
 
 ==================================  ========  ========  ========
 Figure                              typ       slow      fast
 ==================================  ========  ========  ========
 G at nominal, small signal (mS)     0.611     0.642     0.505
-G at boost, small signal (mS)       1.313     1.158     1.137
-G at boost over nominal             2.15      1.80      2.25
+G at boost, small signal (mS)       1.312     1.157     1.132
+G at boost over nominal             2.15      1.80      2.24
 Loss (mS)                           1.019     0.570     0.985
 Shape n, nominal                    2.03      1.97      2.08
-Shape n, boost                      3.19      3.52      3.58
-Fit residual (%)                    2.8       6.4       2.4
+Shape n, boost                      3.22      3.53      3.64
+Fit residual (%)                    2.8       6.4       2.5
 Capacitance, nominal (fF)           45.8      47.1      45.0
 Enable delay to half (ns)           94.7      116.9     75.7
 Boost lag (ns)                      1.69      2.06      1.70
 Detector threshold (mV)             386.1     371.9     405.4
 Detector latency (ns)               18.1      17.6      18.5
-Start-up, model (us)                0.940     1.103     1.136
+Start-up, model (us)                0.940     1.103     1.135
 Start-up, extracted (us)            0.950     1.087     1.136
-Model error (%)                     1.01      1.43      0.03
+Model error (%)                     1.01      1.43      0.06
 ==================================  ========  ========  ========
 
 At typ and slow the extracted start-up is the wake bench's to within
 0.1 %. At fast the envelope still relaxes after 1.7 us, so the amplitude
-read over the last 100 ns of the halted wake is 0.35 % above the 2.52 us
-wake's and the start-up 0.45 % earlier (1.136 against 1.141 us), and the
-model's start-up moves with it.
+read over the last 100 ns of the halted wake is 0.32 % above the 2.2 us
+wake's (421.9 against 420.5 mV) and the start-up 0.4 % earlier (1.136
+against 1.141 us), and the model's start-up moves with it.
 
 The specification's model_agreement row asks for 15 % at typ. The planted
 fault that ties the boost fingers' gate to VSS leaves the model bench in

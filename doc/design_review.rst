@@ -268,8 +268,12 @@ below.
        1 ns in (34 to 47 CPU-s a duty run, against 65), det_trip ends at
        0.7 us, the model bench halts its wakes at 1.8 us, and pytest and
        the three sign-off runs go side by side. Runs 9 and 10 of the same
-       work took 27.5 and 30.8 min, so the aim is still open.
-     - Records ``extracted_wake_time`` and ``ci_time`` in ``doc/runs/``.
+       work took 27.5 and 30.8 min. The wakes then end at 2.2 us, det_trip
+       at 0.6 us, and the fit bench is shorter and niced, and run 11 took
+       23.4 min and 149.9 CPU-min, within the 30 min and 180 CPU-min aims
+       with the spread of runs 9 and 10 added.
+     - Records ``extracted_wake_time`` and ``ci_time`` (run 11) in
+       ``doc/runs/``. Rows wake_settling and pushing_settling.
 
 The fourth buffer cut, the detector's enable change, the drawn core and
 bias and the merged extracted netlists were then reviewed by one fresh pass
@@ -476,16 +480,16 @@ hand calculation and short runs, which gave the findings below.
        21.9 min of run 5 the estimate is 25 to 29 min against the 30 min
        aim, not yet timed on a clean clone.
      - fails the 30 min aim
-     - Not fixed. Run 6 took 38.6 min. The sign-off starts benches in the
+     - Run 6 took 38.6 min. The sign-off starts benches in the
        order of the rows, so the model bench starts only after the wakes
        and the 63 duty runs (872 s in) and its transistor wake at typ,
        about 1000 s on one thread, sets the end of the spec check
-       (1952 s), with the boost fault's three fits after it (264 s). The
-       cure still open is a shorter transistor wake in the model bench,
-       ended once both wakes have settled, and is listed as
-       ci_wall_time in signoff/pending.
-     - Record ``ci_time``, run 6. model_fit at slow and fast, timed (203
-       and 212 s of CPU).
+       (1952 s), with the boost fault's three fits after it (264 s).
+       Fixed since: the model bench halts both wakes at 1.8 us and runs
+       its fit decks niced, and the fit bench's longest deck is 220 ns,
+       so the faults take 169 s and the whole run 23.4 min (run 11).
+     - Record ``ci_time``, runs 6 and 11. model_fit at slow and fast,
+       timed (203 and 212 s of CPU).
    * - M4
      - The model wake has no dc path from XP or XN to ground, so its
        operating point fails in every run (singular matrix at xp, gmin and

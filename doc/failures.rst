@@ -322,9 +322,16 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        across the duty bench's read windows, found by ``make seeds`` from
        trial seeds of 8 and 12 V and two interpolation steps. The table's
        seeds drift by at most 0.007 %, and their amplitudes lie within
-       0.1 % of the wakes' (398.25, 481.61 and 420.43 mV). At typ the
-       pushing envelope then moves by at most 0.017 % and the duty
-       bench's by 0.007 %, and the pushing_settling row holds it at 1 %.
+       0.1 % of the wakes' (398.25, 481.61 and 420.43 mV). In clean-clone
+       run 11 the pushing envelope moves by at most 0.024 % and the duty
+       bench's by at most 0.0015 % at the corners, and the new
+       pushing_settling row holds it at 1 %.
+   * - scripts/plots.py stopped with an AttributeError
+     - The pushing script's frequency reader was renamed when it began to
+       print the envelope's change, and the plot script, which no test
+       runs, still called the old name.
+     - plots.py calls read_run. A test of the plot script is still open
+       (deck_measure_tests in signoff/pending).
    * - With CLKB missing, the duty bench still printed a swing of 100 %
      - An ngspice ``let`` whose right side names a missing vector fails and
        keeps the variable's old value. The swing block's count of found
@@ -479,7 +486,12 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        The model bench halts its wakes at 1.8 us. pytest and the three
        sign-off runs go side by side: 27.5 min and 174.7 CPU-min (run
        record ci_time, run 9). The same work took 30.8 min and
-       197.9 CPU-min in run 10, so the aims stay open (ci_wall_time).
+       197.9 CPU-min in run 10. The wakes then end at 2.2 us with their
+       settling judged (wake_settling), det_trip at 0.6 us, and the fit
+       bench leaves out the detector ramps and runs its boosted steps from
+       the operating point in a deck of their own (220 ns the longest
+       deck, against 310 ns), niced below the transistor wake: 23.4 min
+       and 149.9 CPU-min (run 11).
    * - The model bench's slow transistor wake stopped with 'timestep too
        small' at 1.8 us (run record model_agreement at commits e3c91b5 and
        8ced78c)

@@ -54,7 +54,7 @@ def wake_curves(folder, output):
 def pushing_curve(folder, output):
     names = sorted(pushing_post.SUPPLIES, key=pushing_post.SUPPLIES.get)
     supplies = [pushing_post.SUPPLIES[name] for name in names]
-    frequencies = np.array([pushing_post.run_frequency(folder / f"pushing_{name}.txt") for name in names])
+    frequencies = np.array([pushing_post.read_run(folder / f"pushing_{name}.txt")[0] for name in names])
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     axis.plot(supplies, 1e6 * (frequencies / frequencies[1] - 1), "o-")
     axis.set_xlabel("VDD (V)")

@@ -24,7 +24,7 @@ then drops it to nominal and raises READY.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone at commit
-8f8d1e0 (run 9 of the run record ci_time in doc/runs), in its `signoff run`
+a089da0 (run 11 of the run record ci_time in doc/runs), in its `signoff run`
 of signoff/bawosc.toml, signoff/bawosc_core.toml and
 signoff/bawosc_bias.toml. The core and the bias are drawn and extracted,
 and the top-level benches (wake, supply, standby, pushing, noise, duty and
@@ -34,20 +34,21 @@ schematic" for these rows because the merged copies are given as the
 cells' netlists. The detector benches (det_trip, det_sinks) run on the
 detector's schematic and are marked so. Only model_agreement comes from the
 Verilog-A model, whose start-up the model bench sets beside that of its own
-transistor wake on the same netlists, halted at 1.8 us. The duty and
-pushing benches start at the enabled operating point and seed the
-resonator 1 ns in. The table gives each row of the specification, then the
-project's own rows.
+transistor wake on the same netlists, halted at 1.8 us. The wakes end at
+2.2 us. The duty and pushing benches start at the enabled operating point
+and seed the resonator 1 ns in, with the seed of no envelope drift from
+benches/seeds.spice. The table gives each row of the specification, then
+the project's own rows.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| amplitude (mV peak, differential) | at least 300 | 481.7 | 398.2 | 420.4 | extracted core and bias | met |
+| amplitude (mV peak, differential) | at least 300 | 481.7 | 398.2 | 420.5 | extracted core and bias | met |
 | startup (us) | at most 2.0 | 0.950 | 1.088 | 1.141 | extracted core and bias | met |
 | supply_current (mA) | at most 0.75 | 0.743 | | | extracted core and bias | met as read, 300 to 400 ns after its seed; a settled wake draws 0.7706 (pending supply_settled) |
 | standby_current (nA) | at most 100 | | | 99.0 | extracted core and bias | met |
-| duty_cycle (%) | 45 to 55 | 50.27 | 49.37 | 50.95 | extracted core and bias | met |
-| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.75 to 50.55 | 48.78 to 49.53 | 50.67 to 51.34 | extracted core and bias | met |
-| pushing (ppm) | at most 200 | 4.1 | | | extracted core and bias | met |
+| duty_cycle (%) | 45 to 55 | 50.31 | 49.31 | 51.04 | extracted core and bias | met |
+| duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 50.10 to 50.58 | 48.72 to 49.46 | 50.76 to 51.42 | extracted core and bias | met |
+| pushing (ppm) | at most 200 | 4.4 | | | extracted core and bias | met |
 | model_agreement (%) | at most 15 | 1.01 (model 0.940 us, transistors 0.950 us) | | | Verilog-A model against the extracted core and bias | met |
 | phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
 | function_typical (GHz) | 2.5275 to 2.5325 | 2.52934 | | | extracted core and bias | met |
@@ -58,7 +59,7 @@ project's own rows.
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL | met |
 | logic_setup_slack, logic_hold_slack (ns) | at least 0 | 4.98, 0.097 | | | routed sequencer | met (slow and fast in one flow) |
 | logic_route (violations) | 0 | 0 | | | routed sequencer | met |
-| g_boost_ratio (fitted G at boost over nominal) | at least 1.5 | 2.151 | 1.803 | 2.253 | fit on the extracted core and bias | met |
+| g_boost_ratio (fitted G at boost over nominal) | at least 1.5 | 2.150 | 1.802 | 2.242 | fit on the extracted core and bias | met |
 | core_margin (G/Gcrit, nominal) | at least 1.5 | 1.972 | 2.034 | 1.703 | extracted core and bias, 15 fF stand-ins on the pads | met; about 1.42 at fast with the real loads (pending core_margin_loads) |
 | det_threshold (mV) | 340 to 460 | 401.8 | 387.0 | 421.0 | schematic | met |
 | det_threshold_mismatch (mV, 20 samples) | 340 to 460 | 366.9 to 429.3 | | | schematic | met |
@@ -66,20 +67,23 @@ project's own rows.
 | det_current (uA) | at most 40 | 24.4 | 22.8 | 26.0 | schematic | met |
 | det_headroom, det_headroom_enable, det_headroom_driven (mV) | at least 150 | 269, 269, 322 | 251, 251, 303 | 280, 280, 331 | schematic | met |
 | det_headroom_boosted (mV) | at least 150 | 269.0 | 247.6 | 281.0 | extracted core and bias | met |
-| buffer_swing (% of VDD) | at least 80 | 102.6 | 90.3 | 99.6 | extracted core and bias | met |
-| duty_settling (%) | at most 1 | 0.38 | 0.48 | 0.23 | extracted core and bias | met |
-| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.0002 to 0.68 | 0.058 to 0.75 | 0.021 to 0.80 | extracted core and bias | met |
+| buffer_swing (% of VDD) | at least 80 | 102.7 | 92.5 | 99.7 | extracted core and bias | met |
+| wake_settling (%, final 100 ns against 200 ns earlier) | at most 1 | 0.002 | 0.008 | 0.078 | extracted core and bias | met |
+| pushing_settling (%) | at most 1 | 0.024 | | | extracted core and bias | met |
+| duty_settling (%) | at most 1 | 0.0009 | 0.0010 | 0.0015 | extracted core and bias | met |
+| duty_settling_mismatch (%, 20 samples) | at most 1 | 0.025 to 0.49 | 0.008 to 0.54 | 0.023 to 0.57 | extracted core and bias | met |
 | lub_violations, wide_space_violations | 0 | 0, 0 | | | drawn core and bias | met |
 | core_margin of bawosc_core.toml (G/Gcrit) | at least 1.5 | 1.897 | 1.957 | 1.641 | Magic's flat netlist, bench bias | met |
 | pair_symmetry, pair_net_spread of bawosc_core.toml (fF) | at most 0.05, 0.1 | 0.027, 0.078 | | | extracted core | met |
 | tail_nominal, tail_boost of bawosc_bias.toml (uA) | 215 to 285, 600 to 900 | 229.9, 669.4 | 220.1, 643.1 | 237.6, 682.2 | extracted bias | met |
 
 Both drawn cells pass DRC, LVS and extraction in their own configurations.
-The last line of each of the three `signoff run`s in run 9 is SIGNOFF PASS,
-with the four planted faults caught. The whole run took 27.5 min wall and
-174.7 CPU-min on 8 cores, and run 10 (commit 657614e) gave the same
-figures in 30.8 min and 197.9 CPU-min, so the 30 min and 180 CPU-min aims
-are not yet met with margin (ci_wall_time in signoff/pending). signoff/pending, which CI prints, still holds two
+The last line of each of the three `signoff run`s in run 11 is SIGNOFF PASS,
+with the four planted faults caught. The whole run took 23.4 min wall and
+149.9 CPU-min on 8 cores, against the project's aims of 30 min and
+180 CPU-min. Runs 9 and 10 of the same earlier work differed by 13 %, and
+run 11 stays within both aims with that spread added. signoff/pending,
+which CI prints, still holds two
 review records that miss their aim and the findings of the design review
 of the landed design that are not built yet: the supply current on a
 settled oscillator (0.7706 mA in a settled typical wake, above the 0.75 mA
@@ -88,8 +92,7 @@ with the real detector and buffer on the pads (about 1.42 at fast), the
 standby margin, mismatch at the passive crossings, five deck measurements
 without a known-answer test, and the layout rule script's ties. The
 standby current at fast (99.0 nA) and the supply current at typ (0.743 mA)
-sit within 10 % of their limits. The pushing bench's envelope still moves by
-up to 2.1 % across its read window (pushing_settling).
+sit within 10 % of their limits.
 
 ## Use
 
