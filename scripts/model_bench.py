@@ -36,9 +36,9 @@ BOOST_SMALL = (200e-9, 219e-9)
 NOMINAL_STEPS = 79e-9
 BOOST_STEPS = 20e-9
 
-# The agreement wakes stop at 1.8 us, not at the wake bench's 2.52 us, for
-# 70 % of the run time. The envelope has then relaxed for about seven
-# resonator time constants after the release, and a typical 2.52 us wake cut
+# The agreement wakes stop at 1.8 us, not at the wake bench's 2.2 us, for
+# 82 % of the run time. The envelope has then relaxed for about seven
+# resonator time constants after the release, and a typical 2.2 us wake cut
 # at 1.8 us gives the same start-up to five digits. The run halts on a ramp
 # that reads the time in us, because ending it on a time breakpoint (a .tran
 # stop or 'stop when time') failed at slow with a last step of 5e-24 s.
@@ -291,14 +291,17 @@ def fit_corner(ac, det, nominal, boost, enable):
 # Wakes
 # ----------------------------------------------------------------------------
 
+def card(name, kind, values, vdd):
+    """One .model line, with the logic threshold at half the supply."""
+    listed = " ".join(f"{key}={value:.6g}" for key, value in values.items())
+    return f".model {name} {kind} {listed} logic_half={vdd / 2:.6g}"
+
+
 def model_cards(cards, detector, vdd):
     """The .model lines of the amplifier and, where fitted, the detector."""
-    half = f"logic_half={vdd / 2:.6g}"
-    amplifier = " ".join(f"{name}={value:.6g}" for name, value in cards.items())
-    lines = [f".model amplifier bawosc_amp {amplifier} {half}"]
+    lines = [card("amplifier", "bawosc_amp", cards, vdd)]
     if detector is not None:
-        det = " ".join(f"{name}={value:.6g}" for name, value in detector.items())
-        lines.append(f".model detector bawosc_det {det} {half}")
+        lines.append(card("detector", "bawosc_det", detector, vdd))
     return lines
 
 
@@ -315,7 +318,7 @@ def detector_card(folder, header, vdd, env=None):
     log = ngspice(compose(DECKS / "det_ramp.sp", folder, "det_ramp", header), env=env)
     det = printed(log, ["trip_slow_mv", "trip_fast_mv"])
     trip, latency = detector_levels(det["trip_slow_mv"], det["trip_fast_mv"])
-    return f".model detector bawosc_det trip={1e-3 * trip:.6g} latency={1e-9 * latency:.6g} logic_half={vdd / 2:.6g}"
+    return card("detector", "bawosc_det", {"trip": 1e-3 * trip, "latency": 1e-9 * latency}, vdd)
 
 
 def model_wake(folder, cards, vdd, temp, vseed=0.3e-3, iseed=0.0, name="model_wake", stop_us=None):
