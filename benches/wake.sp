@@ -21,7 +21,7 @@ Vhalf   half  0     {vdd/2}
 Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=0.3m tseed={ten}
 Xseq    clk en det boost det_en ready timeout vdd bench_seq
 
-* The run ends 1.3 us after the latest release of the corners (0.91 us at
+* The run ends 1.3 us after the latest release of the corners (0.89 us at
 * slow). The envelope has then settled to about 0.1 % of its level 200 ns
 * earlier, which wake_post prints as amplitude_change_pct.
 .option method=trap

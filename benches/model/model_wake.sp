@@ -33,7 +33,7 @@ Ndet    xp    xn    det_en det vdd detector
 Xseq    clk   en    det boost det_en ready timeout vdd bench_seq
 
 .option method=trap
-.tran 1p 2.52u 0 4p
+.tran 1p 2.2u 0 4p
 
 .control
 set num_threads=1

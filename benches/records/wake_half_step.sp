@@ -22,7 +22,7 @@ Xseq    clk en det boost det_en ready timeout vdd bench_seq
 
 .option method=trap
 * Half the 4 ps step of the other benches, to show the step sets no figure.
-.tran 0.5p 2.52u 0 2p
+.tran 0.5p 2.2u 0 2p
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ Xosc    vdd en boost det_en det xp xn clkp clkn bench_oscillator vseed=-0.3m tse
 Xseq    clk en det boost det_en ready timeout vdd bench_seq
 
 .option method=trap
-.tran 1p 2.52u 0 4p
+.tran 1p 2.2u 0 4p
 
 .control
 set num_threads=1
