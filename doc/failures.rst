@@ -500,6 +500,7 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        left a last step of 5e-24 s. The same wake halted at 1.79 us failed
        alike and at 1.81 and 1.82 us did not, so a safe stop time cannot
        be told in advance.
-     - The deck keeps its 2.52 us transient and halts on a ramp source that
-       reads the time in us (stop when v(stopclock) > 1.8), which sets no
+     - The deck keeps its full transient (2.52 us then, 2.2 us now) and
+       halts on a ramp source that reads the time in us (stop when
+       v(stopclock) > 1.8), which sets no
        breakpoint, so the steps up to 1.8 us are the wake bench's own.
