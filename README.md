@@ -82,7 +82,9 @@ The last line of each of the three `signoff run`s in run 11 is SIGNOFF PASS,
 with the four planted faults caught. The whole run took 23.4 min wall and
 149.9 CPU-min on 8 cores, against the project's aims of 30 min and
 180 CPU-min. Runs 9 and 10 of the same earlier work differed by 13 %, and
-run 11 stays within both aims with that spread added. signoff/pending,
+run 11 stays within both aims with that spread added. Run 12, at commit
+a495028 after the documents were brought up to date, printed the same
+figures in 23.0 min and 147.2 CPU-min. signoff/pending,
 which CI prints, still holds two
 review records that miss their aim and the findings of the design review
 of the landed design that are not built yet: the supply current on a
