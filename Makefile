@@ -145,13 +145,19 @@ record-model-seeds: rtl extracted model
 seeds: rtl extracted
 	$(PYTHON) scripts/seeds.py
 
-# Buffer swing at slow under mismatch and at slow_bcs, with the supply
+# Buffer swing at slow and at slow_bcs, each also under mismatch, with the supply
 # current, start and loop rows, appended to doc/runs/buffer_swing.txt. CHANGE
 # names the circuit change (make record-buffer-swing CHANGE="...").
 .PHONY: record-buffer-swing
 record-buffer-swing: rtl extracted
 	@test -n "$(CHANGE)" || { echo "record-buffer-swing: CHANGE is empty"; exit 2; }
 	$(PYTHON) scripts/buffer_swing.py "$(CHANGE)"
+
+# Each block's and each buffer stage's supply current on the settled
+# oscillator at the three corners, written to doc/runs/current_split.txt.
+.PHONY: record-current-split
+record-current-split: rtl extracted
+	$(PYTHON) scripts/current_split.py
 
 # shortest bench of each block at the crossings of the ranges
 .PHONY: crossings

@@ -27,8 +27,8 @@ Cwxp    xp     0      20f
 Cwxn    xn     0      20f
 
 Xbb     vt en vbp enb vdd 0              bawosc_buf_bias
-Xcut    xp vbp in1 fb1 in2 fb2 in3 fb3 en enb clk  vdd 0  bawosc_buf_side
-Xside   xn vbp an1 an1 an2 an2 an3 an3 en enb clkb vdd 0  bawosc_buf_side
+Xcut    xp midp midn vbp in1 fb1 in2 fb2 in3 fb3 en enb clk  vdd vdd vdd 0  bawosc_buf_side
+Xside   xn midn midp vbp an1 an1 an2 an2 an3 an3 en enb clkb vdd vdd vdd 0  bawosc_buf_side
 Cclk    clk    0      20f
 Cclkb   clkb   0      20f
 

@@ -20,19 +20,26 @@ Ven    ENS    0      dc {vdd} pulse(0 {vdd} 0 100p 100p 1 2)
 Ren    ENS    EN     1k
 Vboost BOOSTS 0      dc {vdd*boost_on} pulse(0 0 0 100p 100p 1 2)
 Rboost BOOSTS BOOST  1k
+Vdeten DETENS 0      dc {vdd*boost_on} pulse(0 0 0 100p 100p 1 2)
+Rdeten DETENS DET_EN 1k
 
 * bias and core
 Xiref  IREF   VDD    bench_iref
 Xbias  IREF   EN     BOOST  VT  VTB  VBN  VDD  0  bawosc_bias
 Xcore  XP     XN     VT     VTB VBN  VDD  0      bawosc_core
 
-* node loads
-* Wire estimate as on the top level, plus 15 fF each standing in for the
-* detector and buffer inputs until those cells join this bench.
+* detector and buffer
+* The detector is armed in the boosted case, as in a wake, and off at
+* nominal bias, where the sequencer has dropped DET_EN.
+Xdet   XP     XN     VT     DET_EN DET  VDD  0      bawosc_det
+Cdet   DET    0      2f
+Xbuf   XP     XN     VT     EN     CLK  CLKB VDD  0  bawosc_buf
+Cclk   CLK    0      20f
+Cclkb  CLKB   0      20f
+
+* wire estimate as on the top level
 Cwxp   XP     0      20f
 Cwxn   XN     0      20f
-Cinp   XP     0      15f
-Cinn   XN     0      15f
 
 * resonator
 * The seed starts the envelope near its final value, so the amplitude

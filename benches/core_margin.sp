@@ -32,12 +32,29 @@ Xcvbn  VBN    0             cap_cmim w=10u l=10u
 * core
 Xcore  XP     XN     VT     VTB  VBN  VDD  0      bawosc_core
 
-* node loads
-* Top-level wire estimate, plus 15 fF each for the detector and buffer inputs.
+* detector and buffer inputs
+* One pad's shunt resistor and capacitor as the pad_load bench reads them,
+* with EN high and DET_EN low, picked by the corner's supply. They come from
+*   signoff sim signoff/bawosc.toml pad_load --corner slow|typ|fast
+* corner   vdd (V)   pad_r_kohm   pad_c_ff
+* slow     1.08      24.276       35.845
+* typ      1.2       21.290       34.927
+* fast     1.32      16.640       33.868
+.param pad_r = {vdd < 1.14 ? 24.276e3 : (vdd < 1.26 ? 21.290e3 : 16.640e3)}
+.param pad_c = {vdd < 1.14 ? 35.845e-15 : (vdd < 1.26 ? 34.927e-15 : 33.868e-15)}
+
+* Each resistor returns through 100 pF, so it draws none of the pad's bias,
+* as the AC-coupled inputs draw none.
+Rinp   XP     RP     {pad_r}
+Cbp    RP     0      100p
+Cinp   XP     0      {pad_c}
+Rinn   XN     RN     {pad_r}
+Cbn    RN     0      100p
+Cinn   XN     0      {pad_c}
+
+* wire estimate as on the top level
 Cwxp   XP     0      20f
 Cwxn   XN     0      20f
-Cinp   XP     0      15f
-Cinn   XN     0      15f
 
 * resonator, with its link open for the admittance
 Rlink  XP     XR     1e12

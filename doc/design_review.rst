@@ -506,6 +506,65 @@ hand calculation and short runs, which gave the findings below.
        ``datasheet``, model column at commit c1ed26d (within 2.2 % of the
        transistors at all nine supply and temperature combinations).
 
+The landed IP was then reviewed again with its clean-clone run's own
+waveforms (bawosc design review, section 4), which gave the findings P1 to
+P7 below. P5 to P7 are open in signoff/pending. The buffer rebuilt for P1
+and P2 was read by one fresh pass that had no part in it, whose findings
+follow as Q rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The supply bench averaged 300 to 400 ns after a 2 ns seed, at
+       437 mV against 482 mV settled. A settled typical oscillator drew
+       0.7706 mA against the 0.75 mA limit, 510 uA of it in the buffer.
+     - fails supply_current, hidden
+     - The supply bench starts from the settled seeds and prints its
+       amplitude and amplitude change (supply_settling, at most 1 %). The
+       buffer was rebuilt: 0.732 mA at typ, 548.1 mV, a change of
+       0.013 %. The plan's 0.675 mA is missed after three recorded
+       attempts and stays in signoff/pending (supply_budget).
+     - CI: supply and supply_settling rows. Records ``buffer_power``,
+       ``current_split`` (``make record-current-split``) and
+       ``buffer_swing``.
+   * - P2
+     - core_gm loaded the pads with lossless 15 fF stand-ins. With the
+       real detector and buffer G/Gcrit read 1.427 at fast, and the loads
+       took 89.7 uS, 0.25 of Gcrit.
+     - margin row passes on the wrong load
+     - core_gm carries the real detector and buffer, the core's own
+       configuration carries a resistor and a capacitor per pad measured
+       by pad_load, and the buffer's first stage is neutralised with
+       lighter bias and feedback resistors: 30.0 uS at fast (0.084 of
+       Gcrit), G/Gcrit 1.588 at fast, 1.528 on the flat netlist and 1.518
+       at ff, 1.08 V, 85 C.
+     - CI: core_margin, pad_load_share and the core configuration's
+       core_margin. The crossing was run once (core_gm at fast_hot_low).
+   * - P3
+     - Standby read 99.0 nA at fast and 85 C, with the buffer's footers
+       alone under nodes pulled to VDD while disabled.
+     - 1 % margin
+     - No footer is left alone: the first stage has none and pulls MID to
+       VSS, the second stacks its footer under an NMOS whose gate is
+       pulled to VSS, and the output inverter runs at l=0.15u. 87.6 nA
+       nominal, 20 samples at fast within 100 nA.
+     - CI: standby_current and standby_current_mismatch.
+   * - P4
+     - At ss, 1.08 V, -20 C with best-case passives the buffer swung
+       81.09 % with no mismatch, and the samples there were not run.
+     - unchecked under mismatch
+     - The buffer record now runs that crossing with 20 samples. The
+       worst sample misses 80 % and the row stays in signoff/pending
+       (crossings_swing_samples).
+     - Record ``buffer_swing`` (``make record-buffer-swing``).
+
 3 Review runs
 =============
 

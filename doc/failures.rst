@@ -233,6 +233,52 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        to 96.20 % over 20 slow samples, duty 48.73 to 49.45 %, 0.743 mA at
        typ and 92.4 ns for buffer_start.
 
+   * - Supply current 0.7706 mA on a settled typical oscillator, above
+       the 0.75 mA limit, while the supply bench read 0.743 mA
+     - The bench read 300 to 400 ns after a 2 ns seed, at 437 mV on the
+       pads against 482 mV settled, and the buffer's class-AB current rises
+       with the pad swing. The buffer drew 510 uA, two thirds of the whole.
+     - The supply bench starts from the settled seeds, and the buffer was
+       rebuilt (run records buffer_power and current_split).
+   * - Buffer inputs took 90 uS differential from the pads at fast, 0.25
+       of Gcrit, and left G/Gcrit 1.43 with the real loads
+     - The first stage's 11 kohm bias resistor and the Miller current
+       through the input devices' gate-drain overlap, which has a real part
+       because the stage's gain lags at 2.53 GHz.
+     - Bias and feedback resistors of 22 and 54 kohm, and the first stage
+       neutralised across the sides: 30 uS at fast, G/Gcrit 1.588.
+   * - Smaller stages with 100 and 200 kohm resistors met the supply
+       budget (0.682 mA) but swung only 61 % of VDD at slow
+     - At 2.53 GHz each stage's gain is its gm over the next stage's
+       capacitance, so scaling every stage down keeps the load ratio but
+       the pads still drive the same first stage input.
+     - Stage sizes kept near the old ones, the current cut by a long
+       first-stage PMOS instead (run record buffer_power, attempt 1).
+   * - Neutralising devices as wide as half the input devices cancelled
+       the pad loading fully but cost 11 points of swing at slow
+     - Their overlap and junction capacitance load the other side's MID.
+     - A third of the input devices, which leaves 30 uS at fast.
+   * - Buffer start-up 137 ns at slow with 100 kohm bias and 200 kohm
+       feedback resistors on the first stage (limit 100 ns)
+     - The first stage's gates follow the pads' common-mode fall at enable
+       through those resistors, and a 10 mV settling takes several of
+       their time constants.
+     - 22 and 54 kohm, 97.4 ns at slow.
+   * - Standby 110 nA at fast and 85 C with the new stages
+     - The output inverter at l=0.13u leaked 41 nA while disabled, and the
+       stages' NMOS drains sat at VDD over gates at VSS.
+     - Output inverter at l=0.15u, the first stage pulls MID to VSS while
+       disabled (no footer), the second stage keeps its footer stacked
+       under an off NMOS: 87.6 nA.
+   * - Two footers in series under each stage, for a stacked disabled
+       state, drew 152 nA disabled at fast
+     - Gate tunnelling. With the stage NMOS on, the wide footers held the
+       whole supply across their gate-drain overlap.
+     - Rejected. One wide footer under an NMOS whose gate is pulled low.
+   * - Supply 0.7488 mA at typ with the first-stage PMOS at l=0.21u
+     - The lighter pad loading raised the settled amplitude from 482 to
+       547 mV, and the stages' class-AB current with it.
+     - l=0.23u, 0.732 mA, at a cost of about 4 points of swing at slow.
 
 4 Top level and benches
 =======================
@@ -504,3 +550,15 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
        halts on a ramp source that reads the time in us (stop when
        v(stopclock) > 1.8), which sets no
        breakpoint, so the steps up to 1.8 us are the wake bench's own.
+   * - make seeds stopped: the trial seeds of 8 and 12 V did not bracket
+       the settled seed at typ
+     - The rebuilt buffer loads the pads less, and the settled amplitude
+       rose from 482 to 548 mV, a seed of 12.2 V.
+     - Trials at 9 and 15 V. The two interpolation steps then reach
+       0.014 % of drift at most.
+   * - The first current_split record printed every block's current with
+       the wrong sign
+     - The zero-volt sources sit from VDD into each block, so their
+       current is positive, unlike the supply source's.
+     - The record script reads them unnegated. The wrong record was
+       deleted before commit.

@@ -46,12 +46,11 @@ def sim(name, bench, corner, *options):
             "minutes": (time.time() - started) / 60}
 
 
-def mismatch():
+def sample_ranges(run, label, samples):
     """Ranges over the samples, from the one figure line that signoff sim prints for them."""
-    run = sim("mismatch", "duty", "slow", "--samples", str(SAMPLES), "-j", str(CORES))
     ranges, lines = {}, []
     for line in run["output"].splitlines():
-        if not line.strip().startswith("duty slow") or ".." not in line:
+        if not line.strip().startswith(label) or ".." not in line:
             continue
         lines.append(line.strip())
         for name, low, high in RANGE_ITEM.findall(line):
@@ -64,9 +63,32 @@ def mismatch():
         if name not in ranges:
             run["failures"].append(f"no range of {name} over the samples")
     counted = re.search(r"(\d+) values from", run["output"])
-    if not counted or int(counted.group(1)) != SAMPLES:
-        run["failures"].append(f"the mismatch rows did not judge {SAMPLES} samples")
+    if not counted or int(counted.group(1)) != samples:
+        run["failures"].append(f"the mismatch rows did not judge {samples} samples")
     return run
+
+
+def mismatch():
+    run = sim("mismatch", "duty", "slow", "--samples", str(SAMPLES), "-j", str(CORES))
+    return sample_ranges(run, "duty slow", SAMPLES)
+
+
+def crossing_samples(chain):
+    """The slow_bcs crossing with mismatch, at the settled seed that its chain found."""
+    seeds = [item for command in chain["commands"] for item in command if item.startswith("settled_seed=")]
+    if not seeds:
+        return {"name": f"{CROSSING}_mismatch", "bench": "duty", "commands": [], "output": "",
+                "returncode": 1, "minutes": 0, "ranges": {}, "range_lines": [],
+                "failures": [f"no settled seed for {CROSSING}"]}
+    command = ["signoff", "sim", crossings.CONFIG, "duty", "--corner", CROSSING, "--samples", str(SAMPLES),
+               "--at", seeds[-1], "-j", str(CORES), "--out", f"{OUT}/{CROSSING}_mismatch"]
+    started = time.time()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / OUT / f"{CROSSING}_mismatch.log").write_text(result.stdout + result.stderr)
+    run = {"name": f"{CROSSING}_mismatch", "bench": "duty", "commands": [command],
+           "output": result.stdout + result.stderr, "returncode": result.returncode,
+           "minutes": (time.time() - started) / 60}
+    return sample_ranges(run, f"duty {CROSSING}", SAMPLES)
 
 
 def crossing():
@@ -112,6 +134,13 @@ def judge(runs):
             lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
     if "swing_pct" in ranges and ranges["swing_pct"][0] < SWING_MIN:
         misses.append(f"slow samples swing down to {ranges['swing_pct'][0]:.2f} %")
+    crossed = runs[f"{CROSSING}_mismatch"]["ranges"]
+    for name, title in (("swing_pct", "swing"), ("duty_pct", "duty")):
+        if name in crossed:
+            low, high = crossed[name]
+            lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at ' + CROSSING:30s} {low:.2f} to {high:.2f} % [{CROSSING}_mismatch]")
+    if "swing_pct" in crossed and crossed["swing_pct"][0] < SWING_MIN:
+        misses.append(f"{CROSSING} samples swing down to {crossed['swing_pct'][0]:.2f} %")
 
     shown = [
         ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%"),
@@ -156,6 +185,8 @@ def append_record(change, runs, wall_minutes):
     text += ["", "figures (run in brackets, its command above):", *["  " + line for line in lines], ""]
     text.append("verdict   " + ("met" if not misses else "MISSED: " + "; ".join(misses)))
     text += ["", "slow samples as printed:", *["  " + line for line in runs["mismatch"]["range_lines"]]]
+    text += ["", f"{CROSSING} samples as printed:",
+             *["  " + line for line in runs[f"{CROSSING}_mismatch"]["range_lines"]]]
     text += ["", "rows as printed:"]
     for run in runs.values():
         text += ["  " + line.strip() for line in run["output"].splitlines()
@@ -182,6 +213,7 @@ def main(argv=None):
         runs[CROSSING] = chain.result()
         runs["supply"] = supply.result()
         runs["buffer_start"], runs["buffer_loop"] = buffer.result()
+    runs[f"{CROSSING}_mismatch"] = crossing_samples(runs[CROSSING])
 
     text, missed = append_record(args.change, runs, (time.time() - started) / 60)
     print(text)

@@ -24,7 +24,7 @@ SETTLED_LINE = re.compile(rf"^{BENCH} (\w+)((?: \w+=[-+0-9.eE]+)*): (.*)$")
 
 # trial seeds on Cm (V) either side of every corner's settled seed, and the
 # largest drift (%) across the duty bench's read windows that the table takes
-TRIALS = (8.0, 12.0)
+TRIALS = (9.0, 15.0)
 DRIFT_LIMIT_PCT = 0.1
 
 # files that set the settled amplitude; the table is stale when one changes

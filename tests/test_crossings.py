@@ -92,7 +92,7 @@ def test_seed_of_no_drift_at_a_crossing():
     assert commands == ["signoff sim settled trial", "signoff sim settled first", "signoff sim settled second"]
 
 
-@pytest.mark.parametrize("run", [fake_settled(13.5), fake_settled(10.983, printed=0.5),
+@pytest.mark.parametrize("run", [fake_settled(16.5), fake_settled(10.983, printed=0.5),
                                  fake_settled(10.983, slope=-0.6)],
                          ids=["outside the trials", "never settles", "wrong slope"])
 def test_a_crossing_without_a_seed_fails(run):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_deck_measures.py: control blocks of the seeded benches on known signals
+# test_deck_measures.py: control blocks of the benches on known signals
 # ----------------------------------------------------------------------------
 
 import re
@@ -22,7 +22,8 @@ def control_block(deck):
 
 
 def tran_line(deck):
-    return next(line for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith(".tran"))
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    return next((line for line in lines if line.startswith(".tran")), "")
 
 
 def run(tmp_path, deck, signals, params="", drop=None):
@@ -93,3 +94,71 @@ def test_amplitude_change_either_way(tmp_path, early, late, change):
 def test_duty_without_clkb_prints_no_duty(tmp_path):
     figures = run(tmp_path, "duty.sp", "duty_signals.spice", drop="Vclkb ")
     assert "duty_pct" not in figures and "swing_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# supply.sp
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load, early, late, change",
+                         [(0.6, 0.4, 0.44, 10.0), (0.3, 0.44, 0.4, 100 * 0.04 / 0.44)],
+                         ids=["growing", "decaying"])
+def test_supply_current_amplitude_and_change(tmp_path, load, early, late, change):
+    figures = run(tmp_path, "supply.sp", "supply_signals.spice",
+                  f".param load={load}m early={early} late={late}")
+    assert figures["current_ma"] == pytest.approx(load, rel=1e-3)
+    assert figures["amplitude_mv"] == pytest.approx(1000 * max(early, late), rel=1e-3)
+    assert figures["amplitude_change_pct"] == pytest.approx(change, rel=2e-3)
+
+
+def test_supply_without_the_pads_prints_no_amplitude(tmp_path):
+    figures = run(tmp_path, "supply.sp", "supply_signals.spice", drop="Bxp ")
+    assert figures["current_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert "amplitude_mv" not in figures and "amplitude_change_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# pad_load.sp
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("r_pad, c_pad", [(10e3, 40e-15), (5e3, 25e-15)], ids=["10k_40f", "5k_25f"])
+def test_pad_load_admittance(tmp_path, r_pad, c_pad):
+    figures = run(tmp_path, "pad_load.sp", "pad_load_signals.spice", f".param r_pad={r_pad} c_pad={c_pad}")
+    w = 2 * np.pi * 2.53e9
+    load_c = (20e-15 + c_pad) / 2
+    gcrit = np.sqrt(82.8e-9 / 50e-15) / 1000 * w**2 * (1e-12 + load_c) ** 2
+    assert figures["load_g_us"] == pytest.approx(1e6 / (2 * r_pad), rel=1e-3)
+    assert figures["load_c_ff"] == pytest.approx(1e15 * c_pad / 2, rel=1e-3)
+    assert figures["pad_r_kohm"] == pytest.approx(r_pad / 1e3, rel=1e-3)
+    assert figures["pad_c_ff"] == pytest.approx(1e15 * c_pad, rel=1e-3)
+    assert figures["load_share"] == pytest.approx(1 / (2 * r_pad) / gcrit, rel=1e-3)
+
+
+def test_pad_load_without_its_loads_prints_nothing(tmp_path):
+    figures = run(tmp_path, "pad_load.sp", "pad_load_signals.spice", drop="Rload")
+    assert not {"load_g_us", "load_c_ff", "pad_r_kohm", "pad_c_ff", "load_share"} & set(figures)
+
+# ----------------------------------------------------------------------------
+# records/supply_split.sp
+# ----------------------------------------------------------------------------
+
+SPLIT = {"reference_ua": 10, "bias_ua": 9, "core_ua": 240, "detector_ua": 1, "buffer_bias_ua": 11,
+         "stage1_ua": 117, "stage2_ua": 156, "output_ua": 189}
+
+
+@pytest.mark.parametrize("early, late, change", [(0.4, 0.44, 10.0), (0.44, 0.4, 100 * 0.04 / 0.44)],
+                         ids=["growing", "decaying"])
+def test_supply_split_reads_each_block(tmp_path, early, late, change):
+    figures = run(tmp_path, "records/supply_split.sp", "supply_split_signals.spice",
+                  f".param early={early} late={late}")
+    for name, current in SPLIT.items():
+        assert figures[name] == pytest.approx(current, rel=1e-3), name
+    assert figures["buffer_ua"] == pytest.approx(11 + 117 + 156 + 189, rel=1e-3)
+    assert figures["current_ma"] == pytest.approx(sum(SPLIT.values()) / 1000, rel=1e-3)
+    assert figures["amplitude_mv"] == pytest.approx(1000 * late, rel=1e-3)
+    assert figures["amplitude_change_pct"] == pytest.approx(change, rel=2e-3)
+
+
+def test_supply_split_without_a_stage_prints_nothing(tmp_path):
+    figures = run(tmp_path, "records/supply_split.sp", "supply_split_signals.spice", drop="Vstage2 ")
+    assert not figures

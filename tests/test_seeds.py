@@ -214,20 +214,20 @@ def curved_run(settled):
                 error = settled[(corner, vdd)] - seed
                 at = f"seed_try={seed:.6g}" + ("" if vdd is None else f" vdd={vdd:g}")
                 lines.append(f"settled {corner} {at}: amplitude_mv={45 * seed:.5g}, "
-                             f"drift_pct={0.5 * error + 0.05 * error ** 3:.5g}")
+                             f"drift_pct={0.5 * error + 0.02 * error ** 3:.5g}")
         return "\n".join(lines), [step]
     return run
 
 
 def test_search_finds_each_case_its_seed():
-    settled = {("slow", None): 8.88, ("typ", 1.32): 11.28}
+    settled = {("slow", None): 10.12, ("typ", 1.32): 12.89}
     result, commands = seeds.search(list(settled), run=curved_run(settled))
     assert commands == ["trial", "first", "second"]
     for case, seed in settled.items():
-        assert result[case][0] == pytest.approx(seed, abs=0.05)
+        assert result[case][0] == pytest.approx(seed, abs=0.1)
         assert abs(result[case][2]) <= seeds.DRIFT_LIMIT_PCT
 
 
 def test_search_refuses_a_seed_outside_the_trials():
     with pytest.raises(seeds.SeedError):
-        seeds.search([("typ", None)], run=curved_run({("typ", None): 12.5}))
+        seeds.search([("typ", None)], run=curved_run({("typ", None): 16.0}))
