@@ -37,11 +37,11 @@ Xcore  XP     XN     VT     VTB  VBN  VDD  0      bawosc_core
 * with EN high and DET_EN low, picked by the corner's supply. They come from
 *   signoff sim signoff/bawosc.toml pad_load --corner slow|typ|fast
 * corner   vdd (V)   pad_r_kohm   pad_c_ff
-* slow     1.08      24.276       35.845
-* typ      1.2       21.290       34.927
-* fast     1.32      16.640       33.868
-.param pad_r = {vdd < 1.14 ? 24.276e3 : (vdd < 1.26 ? 21.290e3 : 16.640e3)}
-.param pad_c = {vdd < 1.14 ? 35.845e-15 : (vdd < 1.26 ? 34.927e-15 : 33.868e-15)}
+* slow     1.08      19.626       35.863
+* typ      1.2       18.423       35.004
+* fast     1.32      15.399       34.024
+.param pad_r = {vdd < 1.14 ? 19.626e3 : (vdd < 1.26 ? 18.423e3 : 15.399e3)}
+.param pad_c = {vdd < 1.14 ? 35.863e-15 : (vdd < 1.26 ? 35.004e-15 : 34.024e-15)}
 
 * Each resistor returns through 100 pF, so it draws none of the pad's bias,
 * as the AC-coupled inputs draw none.

@@ -47,10 +47,12 @@ Cwenb  ENB   VSS   3f     $ estimate, wire to both sides
 *
 * Each first-stage input device couples the pad to MID through its
 * gate-drain overlap, and the stage's gain lags at 2.53 GHz, so the Miller
-* current has a real part that loads the pad. A small device with source
-* and drain on MIDX, which swings in antiphase to MID, returns part of that
+* current has a real part that loads the pad. A device with source and
+* drain on MIDX, which swings in antiphase to MID, returns part of that
 * current. It stays off over the whole swing, so only its overlap and
 * junction capacitance count, and it tracks the input device over process.
+* Both load MIDX, so they are sized for the slow swing, not to cancel the
+* loading fully.
 .subckt bawosc_buf_side X MID MIDX VBP IN1 FB1 IN2 FB2 IN3 FB3 EN ENB OUT VDD1 VDD2 VDD3 VSS
 
 Xg1    X     VBP   GP1   IN1   FB1   MID   ENB   VDD1  VSS         bawosc_buf_gain1
@@ -58,8 +60,8 @@ Xg2    MID   VBP   GP2   IN2   FB2   MID2  EN    ENB   VDD2  VSS   bawosc_buf_ga
 Xout   MID2  IN3   FB3   EN    ENB   OUT   VDD3  VSS               bawosc_buf_out
 
 * neutralisation of the first stage
-Xqn    MIDX  IN1   MIDX  VSS   sg13_lv_nmos w=1.6u  l=0.13u ng=1 ad=0.24p as=0.24p pd=1.9u  ps=1.9u   $ a third of the input NMOS, each 0.4 um takes about 4 uS off the pads and 1 point off the slow swing
-Xqp    MIDX  GP1   MIDX  VDD1  sg13_lv_pmos w=3.2u  l=0.13u ng=1 ad=0.48p as=0.48p pd=3.5u  ps=3.5u   $ a third of the input PMOS
+Xqn    MIDX  IN1   MIDX  VSS   sg13_lv_nmos w=2.8u  l=0.13u ng=1 ad=0.84p as=0.84p pd=6.2u  ps=6.2u   $ most of the neutralisation, per uS off the pads it costs a third less slow swing than a PMOS
+Xqp    MIDX  GP1   MIDX  VDD1  sg13_lv_pmos w=0.8u  l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u  ps=2.2u   $ small, leaves about 32 uS on the pads at fast with the NMOS
 
 .ends bawosc_buf_side
 
@@ -101,7 +103,8 @@ Cwmid  MID   VSS   1f     $ estimate, output wire
 *
 * While disabled MID is pulled to VDD, the feedback switch opens and IN is
 * pulled to VSS, so the NMOS and its footer are both off in series. The
-* short PMOS would leak several times more with its drain at VSS.
+* open switch still has the supply across it and leaks about 2 nA at fast.
+* The short PMOS would leak several times more with its drain at VSS.
 .subckt bawosc_buf_gain2 X VBP GP IN FB MID EN ENB VDD VSS
 Xcn    IN    X                 cap_cmim     w=6u l=6u                                            $ 54 fF, 24 fF passed only two thirds of MID to the gates at slow
 Xcp    GP    X                 cap_cmim     w=6u l=6u                                            $ 54 fF, as the NMOS side
@@ -111,7 +114,7 @@ Xsn    MID   EN    SW    VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.09p as=0.0
 Xsp    MID   ENB   SW    VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u  ps=1.2u   $ passes MID's level at slow, where an NMOS alone is weak
 Xp     MID   GP    VDD   VDD   sg13_lv_pmos w=6u    l=0.13u ng=2 ad=1.02p as=2.04p pd=0.68u ps=7.36u  $ six units, a lighter load on the first stage
 Xn     MID   IN    FT    VSS   sg13_lv_nmos w=3u    l=0.13u ng=2 ad=0.51p as=1.02p pd=0.68u ps=4.36u  $ half the PMOS, drops MID2 nearer the output threshold
-Xnf    FT    EN    VSS   VSS   sg13_lv_nmos w=15u   l=0.13u ng=4 ad=1.28p as=2.55p pd=1.36u ps=16.36u $ footer five times the stage, one as wide as the stage cost 3 points of slow swing
+Xnf    FT    EN    VSS   VSS   sg13_lv_nmos w=15u   l=0.13u ng=4 ad=2.55p as=3.53p pd=1.36u ps=9.38u  $ footer five times the stage, one as wide as the stage cost 3 points of slow swing
 Xpu    MID   EN    VDD   VDD   sg13_lv_pmos w=0.3u  l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u  ps=1.2u   $ holds MID2 at VDD while disabled
 Xpd    IN    ENB   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u  ps=1.2u   $ holds IN at VSS while disabled
 
@@ -128,8 +131,8 @@ Cwmid  MID   VSS   1f     $ estimate, output wire
 * Self-biased. Its feedback resistor holds IN3 at the mean of OUT, which
 * centres the duty cycle on the inverter's own threshold. While disabled
 * IN3 is pulled to VDD, so OUT is held low, and the switch in the feedback
-* path opens, so no current flows from IN3 to OUT. It draws about 95 uA at
-* typ, of which C V f on OUT is about 85 uA.
+* path opens, leaving about 2 nA of switch leakage from IN3 to OUT at fast.
+* It draws about 95 uA at typ, of which C V f on OUT is about 85 uA.
 .subckt bawosc_buf_out MID2 IN3 FB3 EN ENB OUT VDD VSS
 Xcc    IN3   MID2              cap_cmim     w=12u l=12u                                          $ 216 fF, so little of the MID2 swing is lost to the gate and its Miller load
 Xrf    SW3   FB3   VSS         rhigh        w=0.5u l=40u                                         $ about 110 kohm, with 216 fF a corner near 7 MHz

@@ -136,20 +136,43 @@ at typ the detector threshold stays within 366.9 to 429.3 mV and DET never
 rises early. The phase noise is a Leeson estimate from .noise, because
 ngspice has no periodic noise analysis.
 
-The G/Gcrit row comes from core_gm on the merged extracted core with 15 fF
-stand-ins for the detector and buffer. Magic's flat netlist of the same
-core reads about 4 % lower (1.913 against 1.994 at typ on the layout
-before the pairs were drawn symmetric, run record extracted_wake_time),
-because the kit's PSP model gives a multi-finger device less capacitance
-than the same fingers as separate devices. The drawn core's own
-configuration judges the flat netlist and reads 1.897, 1.957 and 1.641
-(core_margin, bench bias).
+The G/Gcrit row comes from core_gm on the merged extracted core with the
+detector and the buffer on the pads. Their inputs take 32.5 uS
+differential at fast, 0.091 of the critical conductance (pad_load, against
+the plan's 0.10), and 27.1 and 25.5 uS at typ and slow. Magic's flat
+netlist of the same core reads about 4 % lower, because the kit's PSP model
+gives a multi-finger device less capacitance than the same fingers as
+separate devices. The drawn core's own configuration judges the flat
+netlist with a resistor and a capacitor per pad in place of the detector
+and buffer (15.4 kohm and 34.0 fF at fast, from pad_load) and reads 1.848,
+1.786 and 1.521 at slow, typ and fast (core_margin, bench bias). At ff,
+1.08 V, 85 C the merged netlist with the real loads reads 1.513 (core_gm
+at that crossing, one run at commit 26adab6 with this buffer).
 
-Of the 0.743 mA at typ the core tail takes about 230 uA (tail_nominal of
-signoff/bawosc_bias.toml, 229.9 uA on the extracted bias), and the buffer
-and the bias take the rest, most of it in the buffer. The buffer's two gain stages are biased from
-a 10 uA replica of the bias unit, so their current follows the reference
-and not the core's boost.
+The supply current on the settled oscillator divides between the blocks
+as the table below gives (run record current_split, a zero-volt source in
+each block's and each buffer stage's supply, nominal bias, detector off,
+61 to 81 ns after the seed). The plan's budget is given at typ.
+
+=========================  ======  ======  ======  ======
+Block (uA)                 typ     slow    fast    Budget
+=========================  ======  ======  ======  ======
+core                       239.7   221.1   242.4   240
+bias and reference         19.6    17.3    21.0    20
+detector, off              0.0     0.0     0.1     0
+buffer bias                10.4    9.4     11.2
+buffer gain stages 1       118.6   110.7   105.6
+buffer gain stages 2       157.3   118.5   161.8
+buffer output inverters    189.5   141.8   238.0
+buffer, whole              475.8   380.3   516.6   415
+total                      735.1   618.8   780.1   675
+=========================  ======  ======  ======  ======
+
+The gain stages draw more than their bias because the pad swing drives
+them as class-AB inverters, and the output inverters draw about C V f on
+their 20 fF loads. The buffer misses its budget, and the total misses the
+plan's 0.675 mA, after three recorded attempts (run record buffer_power).
+The specification's 0.75 mA is met.
 
 At the crossings of the ranges (run record crossings, extracted core and
 bias) every row of the

@@ -528,8 +528,8 @@ follow as Q rows.
      - fails supply_current, hidden
      - The supply bench starts from the settled seeds and prints its
        amplitude and amplitude change (supply_settling, at most 1 %). The
-       buffer was rebuilt: 0.732 mA at typ, 548.1 mV, a change of
-       0.013 %. The plan's 0.675 mA is missed after three recorded
+       buffer was rebuilt: 0.735 mA at typ, 543.6 mV, a change of
+       0.014 %. The plan's 0.675 mA is missed after three recorded
        attempts and stays in signoff/pending (supply_budget).
      - CI: supply and supply_settling rows. Records ``buffer_power``,
        ``current_split`` (``make record-current-split``) and
@@ -542,8 +542,8 @@ follow as Q rows.
      - core_gm carries the real detector and buffer, the core's own
        configuration carries a resistor and a capacitor per pad measured
        by pad_load, and the buffer's first stage is neutralised with
-       lighter bias and feedback resistors: 30.0 uS at fast (0.084 of
-       Gcrit), G/Gcrit 1.588 at fast, 1.528 on the flat netlist and 1.518
+       lighter bias and feedback resistors: 32.5 uS at fast (0.091 of
+       Gcrit), G/Gcrit 1.581 at fast, 1.521 on the flat netlist and 1.513
        at ff, 1.08 V, 85 C.
      - CI: core_margin, pad_load_share and the core configuration's
        core_margin. The crossing was run once (core_gm at fast_hot_low).
@@ -553,17 +553,81 @@ follow as Q rows.
      - 1 % margin
      - No footer is left alone: the first stage has none and pulls MID to
        VSS, the second stacks its footer under an NMOS whose gate is
-       pulled to VSS, and the output inverter runs at l=0.15u. 87.6 nA
+       pulled to VSS, and the output inverter runs at l=0.15u. 87.4 nA
        nominal, 20 samples at fast within 100 nA.
      - CI: standby_current and standby_current_mismatch.
    * - P4
      - At ss, 1.08 V, -20 C with best-case passives the buffer swung
        81.09 % with no mismatch, and the samples there were not run.
      - unchecked under mismatch
-     - The buffer record now runs that crossing with 20 samples. The
-       worst sample misses 80 % and the row stays in signoff/pending
+     - The buffer record now runs that crossing with 20 samples: 82.34 %
+       nominal and 74.48 to 87.50 % over the samples. The worst sample
+       misses 80 % and the row stays in signoff/pending
        (crossings_swing_samples).
      - Record ``buffer_swing`` (``make record-buffer-swing``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The neutralising devices' junction areas assumed a 0.15 um
+       diffusion, where every other single-finger device of the cell
+       takes 0.3 um. With the cell's own convention the slow swing fell
+       from 89.4 to 86.9 % and slow_bcs from 81.1 to 78.1 %, below 80 %
+       with no mismatch.
+     - fails buffer_swing at the crossing
+     - Areas in the cell's convention, and the neutralisation moved to
+       the NMOS (2.8 um, the PMOS 0.8 um), which per uS taken off the
+       pads costs a third less swing: slow_bcs 82.34 % nominal, pads
+       32.5 uS at fast.
+     - Record ``buffer_swing``; pad_load at fast.
+   * - Q2
+     - Over 20 samples at slow_bcs the swing reads 72.9 to 86.6 %, six
+       samples below 80 %. The neutralisers cost 8.9 points at slow, and
+       buying the missing points with current, about 5 uA a point, would
+       pass 0.75 mA at typ.
+     - fails a row the plan asks for
+     - Open (crossings_swing_samples). Which device pair sets the 3.7
+       point sigma at slow_bcs has not been run.
+     - Record ``buffer_swing``, slow_bcs samples.
+   * - Q3
+     - G/Gcrit with the real loads at ff, 1.08 V, 85 C reads 1.521 on the
+       merged netlist. 0.5 fF from each MID to its own IN1 and GP1 raises
+       the pad load by 4.3 uS and lowers that figure to 1.509, so the
+       drawn buffer has about 1 fF a side of such coupling before
+       pad_load_share or core_margin fails.
+     - margin
+     - Open until the buffer is drawn. The layout must keep MID away
+       from the first stage's own gates.
+     - pad_load and core_gm at fast and at fast_hot_low on the extracted
+       buffer, once drawn.
+   * - Q4
+     - The layout plan draws one buffer side and mirrors it with the bias
+       replica on the axis, but the neutralisation crosses four nets over
+       the axis, where the replica sits.
+     - risk, layout plan
+     - Open until the buffer is drawn: the crossings as a swap-symmetric
+       pair on two metals as in the core's NMOS pair, the replica off the
+       crossing channel, each neutraliser beside the other side's input
+       devices.
+     - Extracted symmetry check of the drawn buffer.
+   * - Q5
+     - While disabled the open feedback switches of the second stage and
+       the output hold the whole supply and leak about 1.7 nA each, 7 nA
+       of the 87.6 nA at fast. The output stage's comment said no
+       current flowed. Three of 20 samples read above the 90 nA budget,
+       all below the 100 nA limit.
+     - margin, wrong comment
+     - Comments corrected. Switches at l=1u leaked more through their
+       gates in a trial, so the switches are kept and the budget is
+       missed in three samples.
+     - CI: standby_current and standby_current_mismatch.
 
 3 Review runs
 =============
