@@ -622,7 +622,8 @@ follow as Q rows.
        the output hold the whole supply and leak about 1.7 nA each, 7 nA
        of the 87.6 nA at fast. The output stage's comment said no
        current flowed. Three of 20 samples read above the 90 nA budget,
-       all below the 100 nA limit.
+       all below the 100 nA limit (83.1 to 92.1 nA in run 14 of
+       ci_time).
      - margin, wrong comment
      - Comments corrected. Switches at l=1u leaked more through their
        gates in a trial, so the switches are kept and the budget is

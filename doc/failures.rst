@@ -275,6 +275,12 @@ cause and fix. Figures are from the schematic unless a note says otherwise.
      - Gate tunnelling. With the stage NMOS on, the wide footers held the
        whole supply across their gate-drain overlap.
      - Rejected. One wide footer under an NMOS whose gate is pulled low.
+   * - Swing at slow_bcs 78.1 % with no mismatch once the neutralising
+       devices took the cell's own junction areas
+     - They had been given 0.15 um diffusions, half the cell's
+       convention, which hid about 2.5 points of swing at slow.
+     - Areas of 0.3 um, and the neutralisation moved to the NMOS (2.8 um,
+       the PMOS 0.8 um): 82.34 % at slow_bcs, 32.5 uS on the pads at fast.
    * - Supply 0.7488 mA at typ with the first-stage PMOS at l=0.21u
      - The lighter pad loading raised the settled amplitude from 482 to
        547 mV, and the stages' class-AB current with it.

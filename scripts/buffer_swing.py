@@ -127,20 +127,14 @@ def figure(run, name):
 def judge(runs):
     """Result lines and misses; a figure that is missing is a miss."""
     lines, misses = [], []
-    ranges = runs["mismatch"]["ranges"]
-    for name, title in (("swing_pct", "swing"), ("duty_pct", "duty")):
-        if name in ranges:
-            low, high = ranges[name]
-            lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at slow':30s} {low:.2f} to {high:.2f} % [mismatch]")
-    if "swing_pct" in ranges and ranges["swing_pct"][0] < SWING_MIN:
-        misses.append(f"slow samples swing down to {ranges['swing_pct'][0]:.2f} %")
-    crossed = runs[f"{CROSSING}_mismatch"]["ranges"]
-    for name, title in (("swing_pct", "swing"), ("duty_pct", "duty")):
-        if name in crossed:
-            low, high = crossed[name]
-            lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at ' + CROSSING:30s} {low:.2f} to {high:.2f} % [{CROSSING}_mismatch]")
-    if "swing_pct" in crossed and crossed["swing_pct"][0] < SWING_MIN:
-        misses.append(f"{CROSSING} samples swing down to {crossed['swing_pct'][0]:.2f} %")
+    for key, place in (("mismatch", "slow"), (f"{CROSSING}_mismatch", CROSSING)):
+        ranges = runs[key]["ranges"]
+        for name, title in (("swing_pct", "swing"), ("duty_pct", "duty")):
+            if name in ranges:
+                low, high = ranges[name]
+                lines.append(f"{title + ', ' + str(SAMPLES) + ' samples at ' + place:30s} {low:.2f} to {high:.2f} % [{key}]")
+        if "swing_pct" in ranges and ranges["swing_pct"][0] < SWING_MIN:
+            misses.append(f"{place} samples swing down to {ranges['swing_pct'][0]:.2f} %")
 
     shown = [
         ("swing at slow_bcs", runs[CROSSING], "swing_pct", "%"),
