@@ -84,7 +84,8 @@ Both drawn cells pass DRC, LVS and extraction in their own configurations.
 The last line of each of the three `signoff run`s in run 14 is SIGNOFF PASS,
 with the four planted faults caught. The whole run took 22.0 min wall and
 137.9 CPU-min on 8 cores, against the project's aims of 30 min and
-180 CPU-min. Within 10 % of their limits sit the supply current at typ
+180 CPU-min. Run 15, at commit 332742f after the documents were brought up
+to date, printed the same figures in 21.9 min and 142.9 CPU-min. Within 10 % of their limits sit the supply current at typ
 (0.7351 mA), buffer_startup at slow (97.3 ns), core_margin at fast (1.581,
 and 1.521 on the flat netlist), pad_load_share at fast (0.091) and the
 worst standby sample (92.1 nA). signoff/pending, which CI prints, holds two
