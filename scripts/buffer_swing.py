@@ -35,8 +35,8 @@ SWING_MIN = 80
 # Runs
 # ----------------------------------------------------------------------------
 
-def sim(name, bench, corner, *options):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options,
+def sim(name, bench, corner, *options, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", corner, *options,
                "--out", f"{OUT}/{name}"]
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -80,14 +80,8 @@ def crossing_samples(chain):
         return {"name": f"{CROSSING}_mismatch", "bench": "duty", "commands": [], "output": "",
                 "returncode": 1, "minutes": 0, "ranges": {}, "range_lines": [],
                 "failures": [f"no settled seed for {CROSSING}"]}
-    command = ["signoff", "sim", crossings.CONFIG, "duty", "--corner", CROSSING, "--samples", str(SAMPLES),
-               "--at", seeds[-1], "-j", str(CORES), "--out", f"{OUT}/{CROSSING}_mismatch"]
-    started = time.time()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / OUT / f"{CROSSING}_mismatch.log").write_text(result.stdout + result.stderr)
-    run = {"name": f"{CROSSING}_mismatch", "bench": "duty", "commands": [command],
-           "output": result.stdout + result.stderr, "returncode": result.returncode,
-           "minutes": (time.time() - started) / 60}
+    run = sim(f"{CROSSING}_mismatch", "duty", CROSSING, "--samples", str(SAMPLES), "--at", seeds[-1],
+              "-j", str(CORES), config=crossings.CONFIG)
     return sample_ranges(run, f"duty {CROSSING}", SAMPLES)
 
 

@@ -162,3 +162,24 @@ def test_supply_split_reads_each_block(tmp_path, early, late, change):
 def test_supply_split_without_a_stage_prints_nothing(tmp_path):
     figures = run(tmp_path, "records/supply_split.sp", "supply_split_signals.spice", drop="Vstage2 ")
     assert not figures
+
+
+def instances(text, subckt=None):
+    """Subcircuit names of the X lines and values of the C lines, in one subcircuit or a whole deck."""
+    if subckt:
+        text = text[text.index(f".subckt {subckt} "):]
+        text = text[:text.index(".ends")]
+    cells = sorted([word for word in line.split() if "=" not in word][-1]
+                   for line in text.splitlines() if line.startswith("X"))
+    caps = sorted((line.split()[1].lower(), line.split()[3]) for line in text.splitlines() if line.startswith("Cw"))
+    return cells, caps
+
+
+def test_supply_split_builds_the_top_level_it_splits():
+    top, wires = instances((ROOT / "cells" / "bawosc_top.spice").read_text(), "bawosc_top")
+    buffer, _ = instances((ROOT / "cells" / "bawosc_buf.spice").read_text(), "bawosc_buf")
+    split, split_wires = instances((ROOT / "benches" / "records" / "supply_split.sp").read_text())
+    expected = sorted([cell for cell in top if cell != "bawosc_buf"] + buffer
+                      + ["bawosc_bvd", "bench_iref"])
+    assert split == expected
+    assert split_wires == wires
