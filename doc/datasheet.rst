@@ -121,8 +121,8 @@ corner, as the specification asks. The benches integrate with the
 trapezoidal rule at a 4 ps step, which reads about 250 ppm below a 2 ps run,
 and Lm of 82.91 nH was chosen from a 2 ps run at typ on the extracted core
 and bias (run record lm_select, on the layout before the pairs were drawn
-symmetric). Across 1.08 V to 1.32 V at typ the
-frequency moves by 8.5 ppm (limit 200 ppm). The duty and pushing benches
+symmetric). Across 1.08 V to 1.32 V at typ the frequency stays within
+8.5 ppm of its 1.2 V value (limit 200 ppm). The duty and pushing benches
 start at the enabled operating point and seed the resonator 1 ns in with
 the seed whose envelope does not drift (benches/seeds.spice, made by
 ``make seeds``). Those seeds give 447.29, 543.59 and 503.96 mV at slow,
@@ -181,11 +181,13 @@ The specification's 0.75 mA is met.
 At the crossings of the ranges (run record crossings, extracted core and
 bias, made before the buffer was rebuilt) every row of the core, the bias
 and the detector holds. For the rebuilt buffer the buffer record runs the
-hardest crossing, ss, 1.08 V, -20 C with best-case resistors and
+slow crossing, ss, 1.08 V, -20 C with best-case resistors and
 capacitors: 82.34 % of VDD with no mismatch and 74.48 to 87.50 % over 20
-samples, so six samples miss 80 % (run record buffer_swing). Over 20
-samples at slow the swing is 84.30 to 93.48 %. The duty bench at each
-crossing starts from a seed found by a settled run at the same crossing.
+samples, so six samples miss 80 % (run record buffer_swing). At ss,
+1.08 V, 85 C the swing falls below 80 % of VDD, and further under
+mismatch. Over 20 samples at slow the swing is 84.30 to 93.48 %. The duty
+bench at each crossing starts from a seed found by a settled run at the
+same crossing.
 
 5 Layout
 ========
@@ -259,7 +261,8 @@ signoff/pending lists each with its figure.
 - The whole IP draws 0.735 mA at typ on a settled oscillator, which meets
   the specification's 0.75 mA but not the plan's 0.675 mA budget.
 - The buffer swing at the slow crossing with best-case passives falls to
-  74.48 % in the worst of 20 samples.
+  74.48 % in the worst of 20 samples. At ss, 1.08 V, 85 C the swing falls
+  below 80 % of VDD, and further under mismatch.
 - The detector threshold at the passive crossings has not been run under
   mismatch. The threshold there (455.4 and 356.5 mV) leaves the 340 to
   460 mV window once the typical mismatch spread is added.
@@ -285,8 +288,10 @@ model column from the Verilog-A model's own wake, fitted at each
 combination on the same netlists. Every run of the record was made at
 commit da63f3c, with the buffer before it was rebuilt for power, and its
 supply column read 300 to 400 ns after a seed, before the oscillator had
-settled. The record has not been made again. The wake energy is the supply
-energy from the enable edge to the start-up time.
+settled. Its amplitude column reads lower than the present design (481.7 mV
+at 1.2 V and 27 C, against 544.2 mV in section 4), so it does not describe
+the present IP. The record has not been made again. The wake energy is
+the supply energy from the enable edge to the start-up time.
 
 The table below gives the figures at each combination. The model error is
 the model's start-up against the transistors', in percent.

@@ -510,7 +510,8 @@ The landed IP was then reviewed again with its clean-clone run's own
 waveforms (bawosc design review, section 4), which gave the findings P1 to
 P7 below. P5 to P7 are open in signoff/pending. The buffer rebuilt for P1
 and P2 was read by one fresh pass that had no part in it, whose findings
-follow as Q rows.
+follow as Q rows. A reading of the datasheet against the specification gave
+row T1.
 
 .. list-table::
    :header-rows: 1
@@ -629,6 +630,13 @@ follow as Q rows.
        gates in a trial, so the switches are kept and the budget is
        missed in three samples.
      - CI: standby_current and standby_current_mismatch.
+   * - T1
+     - Datasheet: section 8's amplitudes predate the rebuilt buffer; the
+       swing is lowest, below 80 %, at ss, 1.08 V, 85 C; pushing is the
+       largest change from 1.2 V.
+     - wrong datasheet
+     - Corrected.
+     - Review wakes at b8afe92, not kept as records.
 
 3 Review runs
 =============

@@ -48,7 +48,7 @@ gives each row of the specification, then the project's own rows.
 | standby_current (nA) | at most 100 | | | 87.4 | extracted core and bias | met |
 | duty_cycle (%) | 45 to 55 | 49.70 | 49.51 | 50.15 | extracted core and bias | met |
 | duty_cycle_mismatch (%, 20 samples) | 45 to 55 | 49.12 to 49.94 | 48.71 to 49.74 | 49.64 to 50.72 | extracted core and bias | met |
-| pushing (ppm) | at most 200 | 8.5 | | | extracted core and bias | met |
+| pushing (ppm from 1.2 V) | at most 200 | 8.5 | | | extracted core and bias | met |
 | model_agreement (%) | at most 15 | 1.05 (model 0.879 us, transistors 0.888 us) | | | Verilog-A model against the extracted core and bias | met |
 | phase_noise (dBc/Hz, estimate) | at most -115 (stretch) | -123.4 | -124.1 | -122.6 | extracted core and bias | met |
 | function_typical (GHz) | 2.5275 to 2.5325 | 2.52919 | | | extracted core and bias | met |
