@@ -185,9 +185,11 @@ slow crossing, ss, 1.08 V, -20 C with best-case resistors and
 capacitors: 82.34 % of VDD with no mismatch and 74.48 to 87.50 % over 20
 samples, so six samples miss 80 % (run record buffer_swing). At ss,
 1.08 V, 85 C the swing falls below 80 % of VDD, and further under
-mismatch. Over 20 samples at slow the swing is 84.30 to 93.48 %. The duty
-bench at each crossing starts from a seed found by a settled run at the
-same crossing.
+mismatch (review wakes at commit b8afe92 on the extracted core and bias
+with the schematic detector and buffer, not kept as a run record; bawosc
+design review, section 2, row T1). Over 20 samples at slow the swing is
+84.30 to 93.48 %. The duty bench at each crossing starts from a seed found
+by a settled run at the same crossing.
 
 5 Layout
 ========
