@@ -265,6 +265,9 @@ signoff/pending lists each with its figure.
 - The buffer swing at the slow crossing with best-case passives falls to
   74.48 % in the worst of 20 samples. At ss, 1.08 V, 85 C the swing falls
   below 80 % of VDD, and further under mismatch.
+- G/Gcrit at ff, 1.08 V, 85 C, the plan's binding case, is not judged in
+  CI. It read 1.513 in one run on the merged netlist with the real loads,
+  and the core configuration's flat netlist has not been run there.
 - The detector threshold at the passive crossings has not been run under
   mismatch. The threshold there (455.4 and 356.5 mV) leaves the 340 to
   460 mV window once the typical mismatch spread is added.

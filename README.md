@@ -94,7 +94,9 @@ review records that miss their aim, the plan's 0.675 mA supply budget
 swing under mismatch at the slow crossing with best-case passives (74.48 %
 in the worst of 20 samples, run record buffer_swing), the 15 fF stand-ins
 left in the noise and core_stability benches, the unsettled supply points
-of the datasheet grid, mismatch at the passive crossings for the detector,
+of the datasheet grid, the plan's binding G/Gcrit case at ff, 1.08 V,
+85 C, which CI does not judge, mismatch at the passive crossings for the
+detector,
 five deck measurements without a known-answer test, and the layout rule
 script's ties.
 
